@@ -1,0 +1,52 @@
+# patleak: build the logic's gate netlist, test the measurement code and run the sign-off.
+
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+LIBERTY   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON    ?= python3
+CONFIGS   := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl pytest signoff test timer clean
+
+all: rtl
+
+# LOGIC
+# mapped at build time to kit cells and written for ngspice, outputs first as the kit's subcircuits want
+rtl: build/rtl/patleak_ctrl.spice
+
+build/rtl/patleak_ctrl.json: rtl/patleak_ctrl.sv
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/patleak_ctrl.sv; \
+	  synth -top patleak_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY); \
+	  read_liberty -lib $(LIBERTY); \
+	  opt_merge -share_all; opt_clean; \
+	  tee -o build/rtl/cells.txt stat; \
+	  write_verilog -noattr build/rtl/patleak_ctrl.v; \
+	  write_json $@"
+
+build/rtl/patleak_ctrl.spice: build/rtl/patleak_ctrl.json scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py $< $(KIT_SPICE) --top patleak_ctrl > $@.tmp
+	mv $@.tmp $@
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# MAIN JOB
+# the timer at typical: period, retention and their ratio
+timer: rtl
+	signoff sim signoff/patleak.toml timer --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+patleak_comp gate current drawn from INP at VPRE and at VTH
+
+* FORCE
+VVDD supply_source 0 pwl(0 0 10u {vdd})
+RVDD supply_source supply 10
+CVDD supply 0 1n
+
+* stands in for patleak_bias, with the corner values of bench/comp.spice
+BIB supply ib I = v(supply)/{vdd} * (temper > 50 ? (vdd > 1.2 ? 9n : 6.4n) : (temper < 10 ? (vdd > 1.2 ? 4.3n : 3n) : 5n))
+
+* INP driven hard, 20 ms at VPRE and then 20 ms at VTH
+VINP inp 0 pwl(0 {vpre} 20m {vpre} 20.1m {vth} 40m {vth})
+
+VVTH vth_source 0 {vth}
+RVTH vth_source inm 10k
+CVTH inm 0 10p
+
+* DUT
+XDUT inp inm fire ib supply 0 patleak_comp
+CFIRE fire 0 10f $ one-shot input
+
+* MEASURE
+* Averages over the last 5 ms of each level, after the internal nodes have settled, so no
+* charging current is left in the figure. Positive is current out of SN into the comparator.
+.control
+save i(vinp) v(fire)
+tran 10u 40m 0 10u
+meas tran i_vpre avg i(vinp) from=15m to=20m
+meas tran i_vth avg i(vinp) from=35m to=40m
+let ig_inp_fa_0v8 = -i_vpre*1e15
+let ig_inp_fa_0v7 = -i_vth*1e15
+print ig_inp_fa_0v8 ig_inp_fa_0v7
+.endc

@@ -1,0 +1,63 @@
+patleak one-shot hold-off with FIRE stuck high
+
+* FORCE
+VSUPPLY supply 0 pwl(0 0 10u {vdd})
+* 1 Ohm of ESR on the pin capacitor; without it ngspice stopped more often at latch flips
+RSUPPLY supply vdd 10
+CSUPPLY vdd supply_esr 1n
+RESR supply_esr 0 1
+VMEAS vdd dut_vdd 0
+
+* stands in for patleak_bias: PTAT with the resistor spread, switched on after the ramp
+VIBON ib_on 0 pwl(0 0 15u 0 20u 1)
+BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.6n : 2.3n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.85n : 1.2n)))
+
+VRDYSRC rdy_src 0 pwl(0 0 40u 0 40.01u {vdd})
+RRDYSRC rdy_src rdy_in 10k
+XRDYDRV rdy rdy_in vdd 0 sg13g2_buf_1
+
+VFIRESRC fire_src 0 {vdd}
+RFIRESRC fire_src fire_in 10k
+XFIREDRV fire_drv fire_in vdd 0 sg13g2_buf_1
+RFIRE fire_drv fire 1meg
+CFIRE fire 0 0.5p
+
+* DUT
+XDUT fire rdy pre pre_b ib dut_vdd 0 patleak_oneshot
+
+CPRE pre 0 20f
+XPRELOAD pre_load pre vdd 0 sg13g2_buf_1
+CPREB pre_b 0 10f
+XSWITCH sn pre_b vpre vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+VVPRE vpre_src 0 {vpre}
+RVPRE vpre_src vpre 10k
+CVPRE vpre 0 10p
+CSN sn 0 5p
+
+* MEASURE
+.csparam vdd={vdd}
+.control
+save v(pre) v(rdy)
+tran 10n 340u 0 2n
+
+let vh = vdd/2
+meas tran t_end1 when v(pre)=vh fall=1 from=40u
+meas tran t_start2 when v(pre)=vh rise=1 from=40u
+meas tran t_end2 when v(pre)=vh fall=2 from=40u
+meas tran t_start3 when v(pre)=vh rise=2 from=40u
+let holdoff_us = (t_start2 - t_end1)*1e6
+let holdoff2_us = (t_start3 - t_end2)*1e6
+let train_pulse_us = (t_end2 - t_start2)*1e6
+let train_period_us = (t_start3 - t_start2)*1e6
+
+* rising PRE edges from RDY on, over 300 us
+let high = v(pre) gt vh
+let n = length(high)
+let step = high[1,n-1] - high[0,n-2]
+let stamp = time[1,n-1]
+let in_window = (stamp gt 40u) * (stamp lt 340u)
+let pulses_300us = mean((step gt 0.5)*in_window)*length(step)
+
+print holdoff_us holdoff2_us train_pulse_us train_period_us pulses_300us
+.endc
+.end

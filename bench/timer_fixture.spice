@@ -1,0 +1,57 @@
+* Shared by the timer decks. The including deck sets tramp, twrite, vpre_early,
+* vpre_pin and vth_pin before this file.
+.include spice/patleak.spice
+.include spice/patleak_core.spice
+.include spice/patleak_array.spice
+.include build/rtl/patleak_ctrl.spice
+.include bench/target_cell.spice
+
+* SUPPLY
+* ramp from 0 V through the pin impedance
+VDDS vdd_src 0 pwl(0 0 {tramp} {vdd})
+VIDD vdd_src vdd_meas 0
+RVDD vdd_meas vdd 10
+CVDD vdd 0 1n
+
+* REFERENCES
+* PMIC references through 10 kOhm with 10 pF at the pin; with vpre_early = 1 VPRE is up before VDD
+VPRES vpre_src 0 pwl(0 {vpre_pin*vpre_early} {tramp} {vpre_pin})
+VIPRE vpre_src vpre_meas 0
+RVPRE vpre_meas vpre 10k
+CVPRE vpre 0 10p
+VTHS vth_src 0 pwl(0 0 {tramp} {vth_pin})
+RVTH vth_src vth 10k
+CVTH vth 0 10p
+
+* RESET
+* held through the ramp, then released by a kit buffer
+VRST rst_src 0 pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
+XBRST rst_n rst_src vdd_src 0 sg13g2_buf_1
+
+* PMIC
+* answers each request about 1 us later; REQ and MISS each see a kit buffer and 20 fF
+XBREQ req_seen req vdd_src 0 sg13g2_buf_1
+RACK req_seen ack_delay 1meg
+CACK ack_delay 0 1p
+XBACK ack ack_delay vdd_src 0 sg13g2_buf_1
+CREQ req 0 20f
+XBMISS miss_seen miss vdd_src 0 sg13g2_buf_1
+CMISS miss 0 20f
+
+* DUT
+XDUT vdd 0 vpre vth rst_n ack req miss patleak
+* simulation aid: a DC path for the floating plate, about 10 fA during a decay
+RPLATE xdut.xcore.plate xdut.sn {rplate}
+
+* TARGET CELL
+* written to VPRE with the word line at VPP for 2 us, then word and bit line rest at VSS
+VWL wl_src 0 pwl(0 0 {twrite} 0 {twrite+0.1u} {vpp} {twrite+2u} {vpp} {twrite+2.1u} 0)
+RWL wl_src wl 1k
+VBL bl_src 0 pwl(0 0 {twrite-5u} 0 {twrite-4.9u} {vpre} {twrite+4u} {vpre} {twrite+4.1u} 0)
+RBL bl_src bl 1k
+XCELL wl bl cell 0 target_cell
+
+* RUN LENGTH
+* a second cell held at VPRE: its leakage sets R, and with it every time scale of the run
+VMON monitor 0 {vpre}
+XMONITOR 0 0 monitor 0 target_cell
