@@ -1,6 +1,7 @@
 patleak bias operating point after start-up
 .param tramp=1e-5
 .param tstop=5m
+.param tmax=0.5u
 
 * FORCE
 VSUP sup 0 pwl(0 0 {tramp} {vdd})
@@ -19,9 +20,10 @@ CL_RDY rdy 0 5f
 * PROBE
 .csparam vdd={vdd}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .control
 save v(vdd_pin) v(ib_comp) v(ib_os) v(xb.nb) v(xb.pb) v(xb.rs) @n.xb.xp2_1.nsg13_lv_pmos[ids] @n.xb.xp2_2.nsg13_lv_pmos[ids] @n.xb.xp2_3.nsg13_lv_pmos[ids] @n.xb.xp2_4.nsg13_lv_pmos[ids] @n.xb.xp2_5.nsg13_lv_pmos[ids] @n.xb.xp2_6.nsg13_lv_pmos[ids] @n.xb.xp2_7.nsg13_lv_pmos[ids] @n.xb.xp2_8.nsg13_lv_pmos[ids] @n.xb.xp1_1.nsg13_lv_pmos[ids] @n.xb.xp1_2.nsg13_lv_pmos[ids] @n.xb.xp1_3.nsg13_lv_pmos[ids] @n.xb.xp1_4.nsg13_lv_pmos[ids] @n.xb.xp1_5.nsg13_lv_pmos[ids] @n.xb.xp1_6.nsg13_lv_pmos[ids] @n.xb.xp1_7.nsg13_lv_pmos[ids] @n.xb.xp1_8.nsg13_lv_pmos[ids] @n.xb.xpc_1.nsg13_lv_pmos[ids] @n.xb.xpc_2.nsg13_lv_pmos[ids] @n.xb.xpc_3.nsg13_lv_pmos[ids] @n.xb.xpc_4.nsg13_lv_pmos[ids] @n.xb.xpc_5.nsg13_lv_pmos[ids] @n.xb.xpo_1.nsg13_lv_pmos[ids] @n.xb.xpo_2.nsg13_lv_pmos[ids] @n.xb.xpc_1.nsg13_lv_pmos[vdss] @n.xb.xpo_1.nsg13_lv_pmos[vdss] @n.xb.xn1.nsg13_lv_nmos[vdss] @n.xb.xns.nsg13_lv_nmos[ids] @n.xb.xnk.nsg13_lv_nmos[ids]
-tran 1u $&tstop 0 0.5u
+tran 1u $&tstop 0 $&tmax
 
 * MEASURE
 let last = length(v(vdd_pin)) - 1

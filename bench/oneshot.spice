@@ -1,16 +1,15 @@
 patleak one-shot start-up, pulse and supply current
 
 * FORCE
+.param tmax=20u
 VSUPPLY supply 0 pwl(0 0 10u {vdd})
-* 1 Ohm of ESR on the pin capacitor; without it ngspice stopped more often at latch flips
 RSUPPLY supply vdd 10
-CSUPPLY vdd supply_esr 1n
-RESR supply_esr 0 1
+CSUPPLY vdd 0 1n
 VMEAS vdd dut_vdd 0
 
-* stands in for patleak_bias: PTAT with the resistor spread, switched on after the ramp
+* stands in for patleak_bias: IB_OS of each corner, switched on after the ramp
 VIBON ib_on 0 pwl(0 0 15u 0 20u 1)
-BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.6n : 2.3n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.85n : 1.2n)))
+BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.7n : 2.59n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.76n : 1.33n)))
 
 VRDYSRC rdy_src 0 pwl(0 0 40u 0 40.01u {vdd})
 RRDYSRC rdy_src rdy_in 10k
@@ -25,12 +24,19 @@ XFIREDRV fire_drv fire_in vdd 0 sg13g2_buf_1
 RFIRE fire_drv fire 1meg
 CFIRE fire 0 0.5p
 
+* reset of the refresh logic, held low through the ramp
+VRSTSRC rst_src 0 pwl(0 0 45u 0 45.01u {vdd})
+RRSTSRC rst_src rst_in 10k
+XRSTDRV rst_n rst_in vdd 0 sg13g2_buf_1
+
 * DUT
 XDUT fire rdy pre pre_b ib dut_vdd 0 patleak_oneshot
 
-* loads: flop clock pins and the precharge switch
+* loads: flop clock pins, the refresh logic and the precharge switch
 CPRE pre 0 20f
 XPRELOAD pre_load pre vdd 0 sg13g2_buf_1
+XCTRL pre 0 rst_n req miss vdd 0 patleak_ctrl
+.include build/rtl/patleak_ctrl.spice
 CPREB pre_b 0 10f
 XSWITCH sn pre_b vpre vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 VVPRE vpre_src 0 {vpre}
@@ -38,17 +44,29 @@ RVPRE vpre_src vpre 10k
 CVPRE vpre 0 10p
 CSN sn 0 5p
 
-* MEASURE
+* PROBE
 .csparam vdd={vdd}
+.csparam tmax={tmax}
 .control
-save v(pre) v(pre_b) v(rdy) v(fire) i(vmeas)
-tran 10n 400u 0 5n
+save v(pre) v(pre_b) v(rdy) v(fire) v(vdd) i(vmeas)
+tran 10n 400u 0 $&tmax
+let converged = 0
+if time[length(time)-1] ge 399.9u
+  let converged = 1
+end
 
+* MEASURE
 let vh = vdd/2
 let vlo = 0.1*vdd
 let vhi = 0.9*vdd
 
-* first pulse: PRE is held high until RDY, then ends after one width
+* PRE follows VDD through the ramp and is held high until RDY
+let pre_gap = v(vdd) - v(pre)
+meas tran ramp_gap_max max pre_gap from=1u to=39u
+meas tran pre_at_5us find v(pre) at=5u
+meas tran vdd_at_5us find v(vdd) at=5u
+
+* first pulse: ends one width after RDY
 meas tran t_rdy when v(rdy)=vh rise=1
 meas tran pre_at_rdy find v(pre) at=40u
 meas tran t_first_end when v(pre)=vh fall=1 from=40u
@@ -88,7 +106,8 @@ let ivdd_idle_na = q_idle/45u*1e9
 let ivdd_event_na = q_window/100u*1e9
 let q_event_pc = (q_window - q_idle*100/45)*1e12
 
-print first_pulse_us pre_at_rdy pulse_us fire_to_pre_us pulses_per_fire pulses_idle
+print converged first_pulse_us pre_at_rdy pulse_us fire_to_pre_us pulses_per_fire pulses_idle
+print ramp_gap_max pre_at_5us vdd_at_5us
 print pre_rise_ns pre_fall_ns ivdd_idle_na ivdd_event_na q_event_pc
 .endc
 .end

@@ -1,16 +1,15 @@
 patleak one-shot hold-off with FIRE stuck high
 
 * FORCE
+.param tmax=20u
 VSUPPLY supply 0 pwl(0 0 10u {vdd})
-* 1 Ohm of ESR on the pin capacitor; without it ngspice stopped more often at latch flips
 RSUPPLY supply vdd 10
-CSUPPLY vdd supply_esr 1n
-RESR supply_esr 0 1
+CSUPPLY vdd 0 1n
 VMEAS vdd dut_vdd 0
 
-* stands in for patleak_bias: PTAT with the resistor spread, switched on after the ramp
+* stands in for patleak_bias: IB_OS of each corner, switched on after the ramp
 VIBON ib_on 0 pwl(0 0 15u 0 20u 1)
-BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.6n : 2.3n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.85n : 1.2n)))
+BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.7n : 2.59n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.76n : 1.33n)))
 
 VRDYSRC rdy_src 0 pwl(0 0 40u 0 40.01u {vdd})
 RRDYSRC rdy_src rdy_in 10k
@@ -34,12 +33,18 @@ RVPRE vpre_src vpre 10k
 CVPRE vpre 0 10p
 CSN sn 0 5p
 
-* MEASURE
+* PROBE
 .csparam vdd={vdd}
+.csparam tmax={tmax}
 .control
 save v(pre) v(rdy)
-tran 10n 340u 0 2n
+tran 10n 340u 0 $&tmax
+let converged = 0
+if time[length(time)-1] ge 339.9u
+  let converged = 1
+end
 
+* MEASURE
 let vh = vdd/2
 meas tran t_end1 when v(pre)=vh fall=1 from=40u
 meas tran t_start2 when v(pre)=vh rise=1 from=40u
@@ -50,14 +55,15 @@ let holdoff2_us = (t_start3 - t_end2)*1e6
 let train_pulse_us = (t_end2 - t_start2)*1e6
 let train_period_us = (t_start3 - t_start2)*1e6
 
-* rising PRE edges from RDY on, over 300 us
+* rising PRE edges from RDY on, over 300 us, against the count the period predicts
 let high = v(pre) gt vh
 let n = length(high)
 let step = high[1,n-1] - high[0,n-2]
 let stamp = time[1,n-1]
 let in_window = (stamp gt 40u) * (stamp lt 340u)
 let pulses_300us = mean((step gt 0.5)*in_window)*length(step)
+let pulses_expected = 1 + floor((340u - t_start2)/(t_start3 - t_start2)) + 1
 
-print holdoff_us holdoff2_us train_pulse_us train_period_us pulses_300us
+print converged holdoff_us holdoff2_us train_pulse_us train_period_us pulses_300us pulses_expected
 .endc
 .end

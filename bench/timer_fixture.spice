@@ -12,6 +12,14 @@ VDDS vdd_src 0 pwl(0 0 {tramp} {vdd})
 VIDD vdd_src vdd_meas 0
 RVDD vdd_meas vdd 10
 CVDD vdd 0 1n
+* Breakpoints every tramp/200 through the ramp. Left to its own step, ngspice crosses the
+* power-up of the latches (VDD near 0.2 V) in one step and stops with "timestep too small".
+VSTEPS ramp_steps 0 pulse(0 1n 0 {tramp/800} {tramp/800} 0 {tramp/200} 220)
+RSTEPS ramp_steps 0 1k
+
+* PMIC SUPPLY
+* the PMIC's own logic is up before the always-on domain ramps
+VPMIC pmic 0 {vdd}
 
 * REFERENCES
 * PMIC references through 10 kOhm with 10 pF at the pin; with vpre_early = 1 VPRE is up before VDD
@@ -26,16 +34,21 @@ CVTH vth 0 10p
 * RESET
 * held through the ramp, then released by a kit buffer
 VRST rst_src 0 pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
-XBRST rst_n rst_src vdd_src 0 sg13g2_buf_1
+XBRST rst_n rst_src pmic 0 sg13g2_buf_1
 
 * PMIC
-* answers each request about 1 us later; REQ and MISS each see a kit buffer and 20 fF
-XBREQ req_seen req vdd_src 0 sg13g2_buf_1
-RACK req_seen ack_delay 1meg
-CACK ack_delay 0 1p
-XBACK ack ack_delay vdd_src 0 sg13g2_buf_1
+* Answers each request 1 us later through a kit buffer. The delay is a logic delay, so
+* the buffer sees a sharp edge; a slow RC edge into a kit cell stops ngspice.
+XBREQ req_seen req pmic 0 sg13g2_buf_1
+AREQ [req_seen] [req_logic] pmic_in
+AACK req_logic ack_logic pmic_delay
+AACKOUT [ack_logic] [ack_drive] pmic_out
+XBACK ack ack_drive pmic 0 sg13g2_buf_1
+.model pmic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+.model pmic_delay d_buffer(rise_delay=1u fall_delay=1u)
+.model pmic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
 CREQ req 0 20f
-XBMISS miss_seen miss vdd_src 0 sg13g2_buf_1
+XBMISS miss_seen miss pmic 0 sg13g2_buf_1
 CMISS miss 0 20f
 
 * DUT

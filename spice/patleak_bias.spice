@@ -53,11 +53,11 @@ XNS PB KICK NB VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u 
 XNK KICK NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * RAMP DETECTOR
-* SLEW follows VDD one PMOS diode down, so XCR draws C dV/dt through XPRD, about 1 nA at
-* 1 V/ms. Eight copies hold RAMP up against a quarter-unit nfet sink while VDD rises.
-* Once VDD stops, the diode current decays as C n Vt / t and RAMP falls about 0.15 ms later.
-XCR SLEW VSS cap_cmim w=26u l=26u
+* SLEW follows VDD one PMOS diode down, so XCR draws C dV/dt through XPRD while VDD
+* rises, about 1 nA at 1 V/ms. Once VDD stops, the diode current decays as C n Vt / t.
+XCR SLEW VSS cap_cmim w=26u l=26u ; about 1 pF
 XPRD SLEW SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* eight copies into an nfet diode
 XPRS_1 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPRS_2 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPRS_3 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -66,30 +66,27 @@ XPRS_5 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u
 XPRS_6 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPRS_7 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPRS_8 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNRS_1 RAMP NB SK_1 VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNRS_2 SK_1 NB SK_2 VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNRS_3 SK_2 NB SK_3 VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNRS_4 SK_3 NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNRD RAMP RAMP VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * QUIET DETECTOR
-* The switch is short and stacked, because a long lv nfet leaks about 1 nA at ff_hot with
-* its gate at VSS, as much as the pull-up.
-XNQ_1 QUIET RAMP QN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNQ_2 QN RAMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPQ QUIET PB VDD VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* QUIET rises once the copied ramp current falls below two PMOS units, about 0.15 ms after
+* VDD stops at tt. At ff_hot XNQ still leaks about 1 nA with RAMP at VSS, against 3.7 nA
+* from XPQ.
+XNQ QUIET RAMP VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPQ_1 QUIET PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPQ_2 QUIET PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* XCQ slows QUIET enough for the transient step control to follow it. A comparison node of
+* a few femtofarads between two current sources stalled ngspice at TMAX of 20 us.
+XCQ QUIET VSS cap_cmim w=8.2u l=8.2u
 
 * OUTPUT STAGE
-* Below about 0.3 V of VDD a PMOS is far weaker than the nfets beside it, so every
-* pull-down that should be off early is short and stacked, and the RDY pull-up is weak.
+* Single short pull-downs and a weak RDY pull-up keep RDY low below 0.3 V of VDD. Stacked
+* nfets would leak less at ff_hot, but their floating middle node also stalled the transient.
+* XNB is the only nfet gate on QUIET and tunnels below 0.1 nA.
 XPB RDYB QUIET VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNB_1 RDYB QUIET BN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNB_2 BN QUIET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNY_1 RDY RDYB YN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNY_2 YN RDYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNB RDYB QUIET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNY RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPY RDY RDYB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* RAMP holds RDY down as well while VDD rises.
-XNE_1 RDY RAMP EN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNE_2 EN RAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * WIRE LOAD
 CW_PB PB VSS 10f ; estimated wire load
