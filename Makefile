@@ -7,9 +7,17 @@ PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl pytest signoff test timer clean
+.PHONY: all setup rtl pytest signoff test timer clean
 
 all: rtl
+
+# PYTHON PACKAGES
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # LOGIC
 # mapped at build time to kit cells and written for ngspice, outputs first as the kit's subcircuits want
@@ -34,10 +42,10 @@ build/rtl/patleak_ctrl.spice: build/rtl/patleak_ctrl.json scripts/gate_netlist.p
 # TESTS
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: setup rtl
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -45,8 +53,8 @@ signoff: rtl
 
 # MAIN JOB
 # the timer at typical: period, retention and their ratio
-timer: rtl
-	signoff sim signoff/patleak.toml timer --corner tt
+timer: setup rtl
+	signoff sim signoff/patleak.toml timer --corner tt --samples 0
 
 clean:
 	rm -rf build

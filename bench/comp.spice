@@ -4,6 +4,10 @@ patleak_comp trip point, recovery and supply current on the corner's own decay s
 VVDD supply_source 0 pwl(0 0 10u {vdd})
 RVDD supply_source supply 10
 CVDD supply 0 1n
+* Breakpoints every 50 ns through the ramp, as in the timer decks. A single step across the
+* power-up of the supply stops ngspice with "timestep too small".
+VSTEPS ramp_steps 0 pulse(0 1n 0 12.5n 12.5n 0 50n 220)
+RSTEPS ramp_steps 0 1k
 
 * Stands in for patleak_bias, sourcing IB_COMP from VDD. It scales as T/R(rhigh) per corner
 * (tt 5 nA, ss_cold 3, sf_cold 4.3, fs_hot 6.4, ff_hot 9), told apart by temperature and supply.
@@ -24,8 +28,8 @@ VVTH vth_source 0 {vth}
 RVTH vth_source inm 10k
 CVTH inm 0 10p
 
-* Breakpoints every 50 ns from the precharge on. The step limit follows the slow ramp and
-* would otherwise step over the recovery edge.
+* Breakpoints every 50 ns from the precharge on, in the fine run only. The step limit follows
+* the slow ramp and would otherwise step over the recovery edge.
 VSTEP step 0 pulse(0 1 1 10n 10n 40n 100n)
 RSTEP step 0 1k
 
@@ -34,6 +38,11 @@ XDUT inp inm fire ib supply 0 patleak_comp
 CFIRE fire 0 10f $ one-shot input
 
 * MEASURE
+* The idle current is averaged over the ramp up to 90% of the way to the trip, so the charge
+* that the trip puts on the gain chain stays out of it. The peak includes that charge.
+* The ramp is run twice. The fine run limits the step to 0.1 mV of SN. The coarse run allows
+* the step that the timer decks take between events (a fiftieth of a period, at least 20 us)
+* and drops the recovery breakpoints, so a fold or a stall that the timer would meet shows here.
 .csparam vdd={vdd}
 .csparam vpre={vpre}
 .csparam vth={vth}
@@ -45,7 +54,7 @@ tran 1n 2n
 let slope = v(slope)[0]
 set slope = "$&slope"
 
-* ramp, 0.1 mV a step, then precharge
+* fine run
 let t_start = 200u
 let t_bottom = t_start + (vpre - vth + 25m)/$slope
 let t_precharge = t_bottom + 200n
@@ -55,8 +64,6 @@ let v_bottom = vth - 25m
 alter @vsn[pwl] = [ 0 $&vpre $&t_start $&vpre $&t_bottom $&v_bottom $&t_precharge $&vpre 1 $&vpre ]
 alter @vstep[pulse] = [ 0 1 $&t_precharge 10n 10n 40n 100n ]
 tran $&t_max $&t_end 0 $&t_max
-
-* figures, with the times set again in the new plot
 let t_start = 200u
 let t_bottom = t_start + (vpre - vth + 25m)/$slope
 let t_precharge = t_bottom + 200n
@@ -65,9 +72,40 @@ meas tran t_fire when v(fire)=half rise=1 from=$&t_start
 meas tran inp_fire find v(inp) when v(fire)=half rise=1 from=$&t_start
 meas tran inm_fire find v(inm) when v(fire)=half rise=1 from=$&t_start
 meas tran t_release when v(fire)=half fall=1 from=$&t_precharge
-meas tran i_ramp avg i(vvdd) from=$&t_start to=$&t_fire
+let t_quiet = t_start + 0.9*(t_fire - t_start)
+meas tran i_ramp avg i(vvdd) from=$&t_start to=$&t_quiet
+meas tran i_peak min i(vvdd) from=$&t_start to=$&t_precharge
 let trip_mv = (inp_fire - inm_fire)*1e3
 let recovery_us = (t_release - t_precharge)*1e6
 let ivdd_na = -i_ramp*1e9
-print trip_mv recovery_us ivdd_na
+let ivdd_peak_na = -i_peak*1e9
+print trip_mv recovery_us ivdd_na ivdd_peak_na
+
+* coarse run
+let t_start = 200u
+let t_bottom = t_start + (vpre - vth + 25m)/$slope
+let t_precharge = t_bottom + 200n
+let t_end = t_precharge + 30u
+let t_max = 2e-3/$slope
+if t_max < 20u
+  let t_max = 20u
+end
+alter @vstep[pulse] = [ 0 1 1 10n 10n 40n 100n ]
+tran $&t_max $&t_end 0 $&t_max
+let t_start = 200u
+let t_bottom = t_start + (vpre - vth + 25m)/$slope
+let t_precharge = t_bottom + 200n
+let half = vdd/2
+meas tran t_fire when v(fire)=half rise=1 from=$&t_start
+meas tran inp_fire find v(inp) when v(fire)=half rise=1 from=$&t_start
+meas tran inm_fire find v(inm) when v(fire)=half rise=1 from=$&t_start
+meas tran t_release when v(fire)=half fall=1 from=$&t_precharge
+let t_quiet = t_start + 0.9*(t_fire - t_start)
+meas tran i_ramp avg i(vvdd) from=$&t_start to=$&t_quiet
+meas tran i_peak min i(vvdd) from=$&t_start to=$&t_precharge
+let trip_mv_coarse = (inp_fire - inm_fire)*1e3
+let recovery_us_coarse = (t_release - t_precharge)*1e6
+let ivdd_na_coarse = -i_ramp*1e9
+let ivdd_peak_na_coarse = -i_peak*1e9
+print trip_mv_coarse recovery_us_coarse ivdd_na_coarse ivdd_peak_na_coarse
 .endc

@@ -10,6 +10,9 @@ save xdut.pre
 op
 let tstop = twrite + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
 let tmax = (tstop - twrite) / 250
+if tmax gt 100u
+  let tmax = 100u
+end
 tran $&tmax $&tstop 0 $&tmax
 let pre = v(xdut.pre)
 write nominal.raw pre

@@ -11,6 +11,9 @@ option temp=25
 op
 let tstop = twrite + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
 let tmax = (tstop - twrite) / 250
+if tmax gt 100u
+  let tmax = 100u
+end
 tran $&tmax $&tstop 0 $&tmax
 let pre = v(xdut.pre)
 write room.raw pre
@@ -18,6 +21,9 @@ option temp=70
 op
 let tstop = twrite + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
 let tmax = (tstop - twrite) / 250
+if tmax gt 100u
+  let tmax = 100u
+end
 tran $&tmax $&tstop 0 $&tmax
 let pre = v(xdut.pre)
 write hot.raw pre

@@ -10,8 +10,11 @@ patleak timer period, retention and supply current
 .control
 op
 let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
-let tstop = twrite + 3.5 * retention_estimate
+let tstop = 0.5m + 3.5 * retention_estimate
 let tmax = retention_estimate / 100
+if tmax gt 100u
+  let tmax = 100u
+end
 let tstep = tmax / 10
 save xdut.pre cell wl miss vidd#branch vipre#branch
 tran $&tstep $&tstop 0 $&tmax

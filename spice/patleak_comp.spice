@@ -30,13 +30,28 @@ XM7 SECOND FIRST VDD VDD sg13_lv_pmos w=1.6u l=0.36u ng=1 ad=0.544p pd=3.88u as=
 XM8 SECOND IB VSS VSS sg13_lv_nmos w=0.25u l=10u ng=1 ad=0.085p pd=1.18u as=0.085p ps=1.18u
 CW_SECOND SECOND VSS 1f $ estimated wire load
 
-* OUTPUT INVERTER
-* Starved at the foot by XM12. XM11 steers that current onto SECOND once FIRE rises, which
-* snaps the edge at the slow corners and adds 6 to 9 mV of hysteresis on release only.
-* Short nfets here because the long ones leak nanoamps at VGS = 0 when hot.
-XM9 FIRE SECOND VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XM10 FIRE SECOND STARVE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-XM11 SECOND FIRE STARVE VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p pd=0.98u as=0.051p ps=0.98u
-XM12 STARVE IB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
+* GAIN CHAIN
+* Three inverters, each starved at the foot by an IB mirror, take the edge from gain alone.
+* A slowly moving input draws at most the foot current, and with no feedback there is no fold
+* for the transient solver to jump. The strong pull-ups trip near VDD - 0.3 V, so the starved
+* falling edges travel only a few hundred millivolts before the next stage answers.
+XM9 THIRD SECOND VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XM10 THIRD SECOND FOOT3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+* three times IB, so THIRD falls from VDD fast enough with XC3 on it
+XM11 FOOT3 IB VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1 ad=0.51p pd=3.68u as=0.51p ps=3.68u
+* About 0.1 pF on the first node that snaps, so the step control sees it coming. With only
+* wire load here, a 20 us step lands across the whole transition and ngspice stops with
+* "timestep too small". THIRD rises through XM9, so the cap costs little on the trip edge.
+XC3 THIRD VSS cap_cmim w=8.2u l=8.2u
+CW_THIRD THIRD VSS 1f $ estimated wire load
+
+XM12 FOURTH THIRD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XM13 FOURTH THIRD FOOT4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XM14 FOOT4 IB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
+CW_FOURTH FOURTH VSS 1f $ estimated wire load
+
+XM15 FIRE FOURTH VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XM16 FIRE FOURTH FOOT5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
+XM17 FOOT5 IB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
 CW_FIRE FIRE VSS 1f $ estimated wire load
 .ends patleak_comp

@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each failure met while designing patleak, with its cause and the fix. The runs
+named are development runs of the benches in ``bench/``.
+
+Netlists
+--------
+
+- **Storage node held by a huge junction.** The first target-cell deck gave AS
+  and AD as ``0.1u``. The kit takes them in square metres, so the diffusion was
+  0.1 mm2 and its capacitance held SN for seconds. Areas are now written with the
+  ``p`` suffix (``0.051p`` is 0.051 um2).
+- **Narrow and long nfets.** A 0.15 um wide nfet carries about three times its
+  W/L share at ff_hot, and long sg13_lv nfets leak 1 to 4 nA when off at 70 C.
+  Sinks built from 0.15 um stacks in the bias were three to four times too
+  strong, and a long trigger nfet in the one-shot cut its pulse to 0.33 us. Full
+  width units and minimum-length off devices fixed both.
+- **Mirror ratio under DIBL.** Long nfet mirrors in the comparator copied 1.2 to
+  1.55 times the diode current at high VDS. The output devices were narrowed.
+- **Gate tunnelling on slow nodes.** An nfet gate on the bias's old delay node
+  tunnelled about 4 nA/um2 at 1.32 V and 70 C and stalled the node short of VDD.
+  Slowly charged nodes now drive PMOS gates or minimum-size nfet gates only.
+
+Start-up and RDY
+----------------
+
+- **RDY rose with VDD.** The first RDY was a delay from a PTAT current charging a
+  capacitor. On a 1 ms ramp at ff_hot the delay ran out before the ramp ended and
+  RDY followed VDD up, and the delay's spread over corners (about 2.8 times) was
+  too wide to fit between the end of a 1 ms ramp and 1.5 ms. RDY now comes from a
+  detector that sees VDD stop rising, followed by a plain inverter chain.
+- **RDY edge moved the bias.** NB and PB gated devices on fast RDY nodes moved
+  IB_COMP by 2.4% at the edge. NB gated devices were taken off switching nodes.
+
+Simulation
+----------
+
+- **Regenerative flips stop ngspice.** Latches that flip when a slow starved node
+  overcomes a keeper, and hysteresis loops, stopped the transient with "timestep
+  too small" at the same time whatever the maximum step was: no solution was found
+  near the last point. Forced flips of kit flip-flops with a sharp clock are fine.
+  The bias was rebuilt without positive feedback, floating stack nodes or
+  high-impedance comparison nodes, and slow nodes that cross a threshold carry
+  about 0.1 pF, after which 180 runs at maximum steps from 10 to 200 us all
+  converged.
+- **Power-up of the kit latches.** Crossing VDD near 0.2 V in one step left the
+  kit flip-flops' latches undecided and stopped the run. Every deck now puts
+  breakpoints every tramp/200 through the supply ramp.
+- **Slow edges into kit cells.** A 1 MOhm and 1 pF delay in front of a kit buffer,
+  used for the testbench's PMIC answer, stopped the run at the buffer's slow
+  crossing. The PMIC's delay is now a logic delay, so the buffer sees a sharp edge.
+- **Control-language comparisons.** ``let a = b > c`` in an ngspice control block
+  redirects output to a file named ``c``. Comparisons use ``gt``.
