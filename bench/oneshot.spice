@@ -1,22 +1,26 @@
 patleak one-shot start-up, pulse and supply current
 
 * FORCE
-.param tmax=20u
-VSUPPLY supply 0 pwl(0 0 10u {vdd})
+.param tmax=1u tramp=10u
+VSUPPLY supply 0 pwl(0 0 {tramp} {vdd})
 RSUPPLY supply vdd 10
 CSUPPLY vdd 0 1n
+* breakpoints through the ramp, as in the timer fixture
+VSTEPS ramp_steps 0 pulse(0 1n 0 {tramp/800} {tramp/800} 0 {tramp/200} 220)
+RSTEPS ramp_steps 0 1k
 VMEAS vdd dut_vdd 0
 
 * stands in for patleak_bias: IB_OS of each corner, switched on after the ramp
 VIBON ib_on 0 pwl(0 0 15u 0 20u 1)
 BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.7n : 2.59n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.76n : 1.33n)))
 
-VRDYSRC rdy_src 0 pwl(0 0 40u 0 40.01u {vdd})
+* RDY late enough for pbias and its 0.3 pF to settle
+VRDYSRC rdy_src 0 pwl(0 0 120u 0 120.01u {vdd})
 RRDYSRC rdy_src rdy_in 10k
 XRDYDRV rdy rdy_in vdd 0 sg13g2_buf_1
 
 * FIRE high through start-up, then two normal events that fall during the pulse
-VFIRESRC fire_src 0 pwl(0 {vdd} 42u {vdd} 42.01u 0 200u 0 200.01u {vdd} 202u {vdd} 202.01u 0
+VFIRESRC fire_src 0 pwl(0 {vdd} 122u {vdd} 122.01u 0 200u 0 200.01u {vdd} 202u {vdd} 202.01u 0
 + 300u 0 300.01u {vdd} 302u {vdd} 302.01u 0)
 RFIRESRC fire_src fire_in 10k
 XFIREDRV fire_drv fire_in vdd 0 sg13g2_buf_1
@@ -25,7 +29,7 @@ RFIRE fire_drv fire 1meg
 CFIRE fire 0 0.5p
 
 * reset of the refresh logic, held low through the ramp
-VRSTSRC rst_src 0 pwl(0 0 45u 0 45.01u {vdd})
+VRSTSRC rst_src 0 pwl(0 0 125u 0 125.01u {vdd})
 RRSTSRC rst_src rst_in 10k
 XRSTDRV rst_n rst_in vdd 0 sg13g2_buf_1
 
@@ -45,10 +49,10 @@ CVPRE vpre 0 10p
 CSN sn 0 5p
 
 * PROBE
-.csparam vdd={vdd}
+.csparam vsupply={vdd}
 .csparam tmax={tmax}
 .control
-save v(pre) v(pre_b) v(rdy) v(fire) v(vdd) i(vmeas)
+save v(pre) v(pre_b) v(rdy) v(fire) v(vdd) i(vmeas) v(xdut.ready)
 tran 10n 400u 0 $&tmax
 let converged = 0
 if time[length(time)-1] ge 399.9u
@@ -56,20 +60,20 @@ if time[length(time)-1] ge 399.9u
 end
 
 * MEASURE
-let vh = vdd/2
-let vlo = 0.1*vdd
-let vhi = 0.9*vdd
+let vh = vsupply/2
+let vlo = 0.1*vsupply
+let vhi = 0.9*vsupply
 
 * PRE follows VDD through the ramp and is held high until RDY
 let pre_gap = v(vdd) - v(pre)
-meas tran ramp_gap_max max pre_gap from=1u to=39u
+meas tran ramp_gap_max max pre_gap from=1u to=119u
 meas tran pre_at_5us find v(pre) at=5u
 meas tran vdd_at_5us find v(vdd) at=5u
 
 * first pulse: ends one width after RDY
 meas tran t_rdy when v(rdy)=vh rise=1
-meas tran pre_at_rdy find v(pre) at=40u
-meas tran t_first_end when v(pre)=vh fall=1 from=40u
+meas tran pre_at_rdy find v(pre) at=120u
+meas tran t_first_end when v(pre)=vh fall=1 from=120u
 let first_pulse_us = (t_first_end - t_rdy)*1e6
 
 * pulse width and edges of the first normal event
@@ -97,17 +101,22 @@ let pulses_per_fire = pulses_first
 if pulses_second ne pulses_first
   let pulses_per_fire = -1
 end
-let pulses_idle = mean(rising*(stamp gt 41u)*(stamp lt 195u))*length(rising)
+let pulses_idle = mean(rising*(stamp gt 121u)*(stamp lt 195u))*length(rising)
 
 * supply current of the block alone, without IB
 meas tran q_idle integ i(vmeas) from=150u to=195u
 meas tran q_window integ i(vmeas) from=195u to=295u
-let ivdd_idle_na = q_idle/45u*1e9
+let ivdd_na = q_idle/45u*1e9
 let ivdd_event_na = q_window/100u*1e9
 let q_event_pc = (q_window - q_idle*100/45)*1e12
 
+* hold-off of the first normal event, from the end of its pulse to the first time START
+* could rise again, read from the hold-off detector
+meas tran t_ready when v(xdut.ready)=vh rise=1 from=$&t_down
+let holdoff_us = (t_ready - t_down)*1e6
+
 print converged first_pulse_us pre_at_rdy pulse_us fire_to_pre_us pulses_per_fire pulses_idle
 print ramp_gap_max pre_at_5us vdd_at_5us
-print pre_rise_ns pre_fall_ns ivdd_idle_na ivdd_event_na q_event_pc
+print pre_rise_ns pre_fall_ns holdoff_us ivdd_na ivdd_event_na q_event_pc
 .endc
 .end

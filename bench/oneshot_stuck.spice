@@ -1,17 +1,21 @@
 patleak one-shot hold-off with FIRE stuck high
 
 * FORCE
-.param tmax=20u
-VSUPPLY supply 0 pwl(0 0 10u {vdd})
+.param tmax=1u tramp=10u
+VSUPPLY supply 0 pwl(0 0 {tramp} {vdd})
 RSUPPLY supply vdd 10
 CSUPPLY vdd 0 1n
+* breakpoints through the ramp, as in the timer fixture
+VSTEPS ramp_steps 0 pulse(0 1n 0 {tramp/800} {tramp/800} 0 {tramp/200} 220)
+RSTEPS ramp_steps 0 1k
 VMEAS vdd dut_vdd 0
 
 * stands in for patleak_bias: IB_OS of each corner, switched on after the ramp
 VIBON ib_on 0 pwl(0 0 15u 0 20u 1)
 BIB vdd ib I = v(ib_on) * (temper > 50 ? ({vdd} > 1.2 ? 3.7n : 2.59n) : (temper > 10 ? 2n : ({vdd} > 1.2 ? 1.76n : 1.33n)))
 
-VRDYSRC rdy_src 0 pwl(0 0 40u 0 40.01u {vdd})
+* RDY late enough for pbias and its 0.3 pF to settle
+VRDYSRC rdy_src 0 pwl(0 0 120u 0 120.01u {vdd})
 RRDYSRC rdy_src rdy_in 10k
 XRDYDRV rdy rdy_in vdd 0 sg13g2_buf_1
 
@@ -34,25 +38,25 @@ CVPRE vpre 0 10p
 CSN sn 0 5p
 
 * PROBE
-.csparam vdd={vdd}
+.csparam vsupply={vdd}
 .csparam tmax={tmax}
 .control
 save v(pre) v(rdy)
-tran 10n 340u 0 $&tmax
+tran 10n 420u 0 $&tmax
 let converged = 0
-if time[length(time)-1] ge 339.9u
+if time[length(time)-1] ge 419.9u
   let converged = 1
 end
 
 * MEASURE
-let vh = vdd/2
-meas tran t_end1 when v(pre)=vh fall=1 from=40u
-meas tran t_start2 when v(pre)=vh rise=1 from=40u
-meas tran t_end2 when v(pre)=vh fall=2 from=40u
-meas tran t_start3 when v(pre)=vh rise=2 from=40u
+let vh = vsupply/2
+meas tran t_end1 when v(pre)=vh fall=1 from=120u
+meas tran t_start2 when v(pre)=vh rise=1 from=120u
+meas tran t_end2 when v(pre)=vh fall=2 from=120u
+meas tran t_start3 when v(pre)=vh rise=2 from=120u
 let holdoff_us = (t_start2 - t_end1)*1e6
 let holdoff2_us = (t_start3 - t_end2)*1e6
-let train_pulse_us = (t_end2 - t_start2)*1e6
+let pulse_us = (t_end2 - t_start2)*1e6
 let train_period_us = (t_start3 - t_start2)*1e6
 
 * rising PRE edges from RDY on, over 300 us, against the count the period predicts
@@ -60,10 +64,10 @@ let high = v(pre) gt vh
 let n = length(high)
 let step = high[1,n-1] - high[0,n-2]
 let stamp = time[1,n-1]
-let in_window = (stamp gt 40u) * (stamp lt 340u)
+let in_window = (stamp gt 120u) * (stamp lt 420u)
 let pulses_300us = mean((step gt 0.5)*in_window)*length(step)
-let pulses_expected = 1 + floor((340u - t_start2)/(t_start3 - t_start2)) + 1
+let pulses_expected = 1 + floor((420u - t_start2)/(t_start3 - t_start2)) + 1
 
-print converged holdoff_us holdoff2_us train_pulse_us train_period_us pulses_300us pulses_expected
+print converged pulse_us holdoff_us holdoff2_us train_period_us pulses_300us pulses_expected
 .endc
 .end

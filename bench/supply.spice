@@ -8,10 +8,10 @@ patleak timer period over the supply range
 .control
 save xdut.pre
 op
-let tstop = twrite + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
-let tmax = (tstop - twrite) / 250
-if tmax gt 100u
-  let tmax = 100u
+let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
+let tmax = (tstop - twrite) / 5000
+if tmax lt 0.5u
+  let tmax = 0.5u
 end
 tran $&tmax $&tstop 0 $&tmax
 let pre = v(xdut.pre)

@@ -11,9 +11,11 @@ patleak timer period, retention and supply current
 op
 let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
 let tstop = 0.5m + 3.5 * retention_estimate
-let tmax = retention_estimate / 100
-if tmax gt 100u
-  let tmax = 100u
+* About 1000 steps a period: a longer step lets SN's charge error grow to a few percent
+* of the period, because the step control weighs it against SN's whole charge.
+let tmax = retention_estimate / 2000
+if tmax lt 0.5u
+  let tmax = 0.5u
 end
 let tstep = tmax / 10
 save xdut.pre cell wl miss vidd#branch vipre#branch
@@ -22,19 +24,6 @@ let pre = v(xdut.pre)
 let ivdd = i(vidd)
 let ivpre = i(vipre)
 write timer.raw pre wl cell ivdd ivpre
-* PRE edges at the flip-flops, on the second pulse
-let edge_low = 0.1 * vsupply
-let edge_high = 0.9 * vsupply
-meas tran rise_start when v(xdut.pre)=edge_low rise=2
-meas tran rise_end when v(xdut.pre)=edge_high rise=2
-meas tran fall_start when v(xdut.pre)=edge_high fall=2
-meas tran fall_end when v(xdut.pre)=edge_low fall=2
-let pre_slew_ns = 1e9 * (rise_end - rise_start)
-if (fall_end - fall_start) * 1e9 gt pre_slew_ns
-  let pre_slew_ns = 1e9 * (fall_end - fall_start)
-end
-print pre_slew_ns
-
 * MISS must stay low while the PMIC answers every request
 let miss_from = tramp + 10u
 meas tran miss_max max v(miss) from=$&miss_from

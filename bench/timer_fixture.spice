@@ -1,5 +1,6 @@
 * Shared by the timer decks. The including deck sets tramp, twrite, vpre_early,
-* vpre_pin and vth_pin before this file.
+* vpre_pin, vth_pin and rplate before this file.
+.param rshunt=1e14
 .include spice/patleak.spice
 .include spice/patleak_core.spice
 .include spice/patleak_array.spice
@@ -16,6 +17,11 @@ CVDD vdd 0 1n
 * power-up of the latches (VDD near 0.2 V) in one step and stops with "timestep too small".
 VSTEPS ramp_steps 0 pulse(0 1n 0 {tramp/800} {tramp/800} 0 {tramp/200} 220)
 RSTEPS ramp_steps 0 1k
+
+* Breakpoints every 2 us through start-up (ramp, RDY and the first pulses), so the slow
+* corners, whose longer step is set by their period, still follow these edges.
+VSTART start_steps 0 pulse(0 1n 0 0.5u 0.5u 0 2u 1000)
+RSTART start_steps 0 1k
 
 * PMIC SUPPLY
 * the PMIC's own logic is up before the always-on domain ramps
@@ -55,6 +61,15 @@ CMISS miss 0 20f
 XDUT vdd 0 vpre vth rst_n ack req miss patleak
 * simulation aid: a DC path for the floating plate, about 10 fA during a decay
 RPLATE xdut.xcore.plate xdut.sn {rplate}
+
+* SHUNT RETURN
+* The configuration's rshunt (1e14 Ohm from every node) gives floating stack nodes in the
+* kit cells a DC path; without it ngspice stops at edges. These sources return its 8 fA
+* to the three nodes whose leakage is measured, which is half the target cell's own
+* leakage at ss_cold.
+BSHUNTSN 0 xdut.sn I = v(xdut.sn) / {rshunt}
+BSHUNTPLATE 0 xdut.xcore.plate I = v(xdut.xcore.plate) / {rshunt}
+BSHUNTCELL 0 cell I = v(cell) / {rshunt}
 
 * TARGET CELL
 * written to VPRE with the word line at VPP for 2 us, then word and bit line rest at VSS

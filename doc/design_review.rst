@@ -22,8 +22,9 @@ First review
      - VTH above VPRE, a lost VPRE or a VPRE dip keeps FIRE high. A one-shot that
        re-arms only when FIRE falls gives one pulse and refresh stops for good.
      - high
-     - The one-shot repeats its pulse after a hold-off while FIRE stays high, and
-       every deck starts from a supply ramp.
+     - The one-shot repeats its pulse after a hold-off while FIRE stays high (a
+       gated oscillator of two timing capacitors), and every deck starts from a
+       supply ramp.
      - Rows ``storm_vth`` and ``storm_vpre`` (benches ``storm_vth`` and
        ``storm_vpre``), at every corner.
    * - 2
@@ -75,8 +76,9 @@ First review
      - Edges slewed by nanoamps draw crowbar current in unstarved gates, up to
        3 uA at ff_hot.
      - medium
-     - Every stage with an IB-slewed input is starved; PRE alone is driven by a
-       regenerative latch and an unstarved buffer.
+     - Every stage with an IB-slewed input is starved. The one-shot's PRE driver is
+       the only unstarved stage, behind a chain of progressively less starved
+       inverters.
      - Rows ``current`` and ``current_hot`` (bench ``timer``).
    * - 9
      - A unit MIM of 1.14 um square is below the 1.30 um2 of rule MIM.f.
@@ -131,7 +133,9 @@ Second review
      - A starved, slow PRE edge clocks two flops at different times and can set
        MISS on a normal request.
      - medium
-     - PRE comes from a regenerative latch and an unstarved buffer.
+     - PRE is sharpened by a tapered chain of starved inverters ending in an
+       unstarved driver. A regenerative latch, as first planned, stopped ngspice at
+       its flip (``doc/failures.rst``), so the edge comes from gain alone.
      - Row ``pre_edge`` (bench ``timer``, at every corner, against the 2.5 ns
        range of the kit's Liberty tables). The SDC of the logic's flow is not built
        yet (``flow``).

@@ -55,10 +55,18 @@ def load(path, needed):
 
 
 def pre_edges(vectors, pre="pre"):
-    """Rising PRE edges, at half of PRE's own swing."""
+    """Rising PRE edges after the first falling one, at half of PRE's own swing.
+
+    PRE is held high through power-up until RDY, so the first pulse starts with the
+    supply and the first whole period begins only after that pulse has ended.
+    """
     signal = vectors[pre]
     level = signal.min() + 0.5 * (signal.max() - signal.min())
-    return crossings(vectors["time"], signal, level, rising=True)
+    rises = crossings(vectors["time"], signal, level, rising=True)
+    falls = crossings(vectors["time"], signal, level, rising=False)
+    if len(falls) == 0:
+        return falls
+    return rises[rises > falls[0]]
 
 
 def retention(time, word_line, cell, vpre):
@@ -97,9 +105,9 @@ def timer_figures(vectors, vpre):
     result["ratio"] = periods.max() / r
     result["ratio_min"] = periods.min() / r
     result["ratio_mean"] = periods.mean() / r
-    # a source that delivers power carries a negative current
-    result["ivdd_na"] = -average(time, vectors["ivdd"], start, stop) * 1e9
-    result["ivpre_na"] = -average(time, vectors["ivpre"], start, stop) * 1e9
+    # ivdd and ivpre are the currents drawn from VDD and VPRE, positive into the timer
+    result["ivdd_na"] = average(time, vectors["ivdd"], start, stop) * 1e9
+    result["ivpre_na"] = average(time, vectors["ivpre"], start, stop) * 1e9
     return result
 
 

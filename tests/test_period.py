@@ -21,7 +21,7 @@ def timer_vectors(periods, pulse=1e-6, retention=2e-3, idd=40e-9, ipre=0.6e-9, s
     fall = 10e-6
     cell = np.where(time < fall, VPRE, VPRE - 0.2 * (time - fall) / retention)
     return {"time": time, "pre": pre, "wl": word_line, "cell": cell,
-            "ivdd": np.full_like(time, -idd), "ivpre": np.full_like(time, -ipre)}
+            "ivdd": np.full_like(time, idd), "ivpre": np.full_like(time, ipre)}
 
 
 def write(tmp_path, vectors, name="timer.raw"):
@@ -36,7 +36,7 @@ def timer(tmp_path, vectors):
 
 def test_known_period(tmp_path):
     result = timer(tmp_path, timer_vectors([1e-3] * 4))
-    assert result["cycles"] == 4
+    assert result["cycles"] == 3
     assert result["period_us"] == pytest.approx(1000, abs=0.5)
     assert result["retention_us"] == pytest.approx(2000, rel=1e-3)
     assert result["ratio"] == pytest.approx(0.5, rel=1e-3)
@@ -46,11 +46,21 @@ def test_known_period(tmp_path):
 
 @pytest.mark.parametrize("periods", [[0.4e-3, 1.2e-3, 0.4e-3], [1.2e-3, 0.4e-3, 0.4e-3]])
 def test_longest_and_shortest_in_either_order(tmp_path, periods):
-    result = timer(tmp_path, timer_vectors(periods))
+    # the pulse before the first whole period is not counted
+    result = timer(tmp_path, timer_vectors([1e-3] + periods))
     assert result["period_us"] == pytest.approx(1200, abs=0.5)
     assert result["period_min_us"] == pytest.approx(400, abs=0.5)
     assert result["ratio"] == pytest.approx(0.6, rel=1e-3)
     assert result["ratio_min"] == pytest.approx(0.2, rel=2e-3)
+
+
+def test_power_up_pulse_is_not_a_period(tmp_path):
+    # PRE held high from power-up until a late first fall, then normal pulses
+    vectors = timer_vectors([1e-3] * 4)
+    vectors["pre"][vectors["time"] < 300e-6] = VDD
+    result = timer(tmp_path, vectors)
+    assert result["period_us"] == pytest.approx(1000, abs=0.5)
+    assert result["cycles"] == 3
 
 
 def test_rising_edges_not_falling(tmp_path):
@@ -67,7 +77,7 @@ def test_supply_current_sign(tmp_path):
 
 
 def test_no_period_gives_zero_cycles(tmp_path):
-    result = timer(tmp_path, timer_vectors([]))
+    result = timer(tmp_path, timer_vectors([1e-3]))
     assert result["cycles"] == 0
     assert "ratio" not in result
 
