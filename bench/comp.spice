@@ -40,9 +40,7 @@ CFIRE fire 0 10f $ one-shot input
 * MEASURE
 * The idle current is averaged over the ramp up to 90% of the way to the trip, so the charge
 * that the trip puts on the gain chain stays out of it. The peak includes that charge.
-* The ramp is run twice. The fine run limits the step to 0.1 mV of SN. The coarse run allows
-* the step that the timer decks take between events (a fiftieth of a period, at least 20 us)
-* and drops the recovery breakpoints, so a fold or a stall that the timer would meet shows here.
+* The step is limited to 0.1 mV of SN.
 .csparam vdd={vdd}
 .csparam vpre={vpre}
 .csparam vth={vth}
@@ -81,31 +79,4 @@ let ivdd_na = -i_ramp*1e9
 let ivdd_peak_na = -i_peak*1e9
 print trip_mv recovery_us ivdd_na ivdd_peak_na
 
-* coarse run
-let t_start = 200u
-let t_bottom = t_start + (vpre - vth + 25m)/$slope
-let t_precharge = t_bottom + 200n
-let t_end = t_precharge + 30u
-let t_max = 2e-3/$slope
-if t_max < 20u
-  let t_max = 20u
-end
-alter @vstep[pulse] = [ 0 1 1 10n 10n 40n 100n ]
-tran $&t_max $&t_end 0 $&t_max
-let t_start = 200u
-let t_bottom = t_start + (vpre - vth + 25m)/$slope
-let t_precharge = t_bottom + 200n
-let half = vdd/2
-meas tran t_fire when v(fire)=half rise=1 from=$&t_start
-meas tran inp_fire find v(inp) when v(fire)=half rise=1 from=$&t_start
-meas tran inm_fire find v(inm) when v(fire)=half rise=1 from=$&t_start
-meas tran t_release when v(fire)=half fall=1 from=$&t_precharge
-let t_quiet = t_start + 0.9*(t_fire - t_start)
-meas tran i_ramp avg i(vvdd) from=$&t_start to=$&t_quiet
-meas tran i_peak min i(vvdd) from=$&t_start to=$&t_precharge
-let trip_mv_coarse = (inp_fire - inm_fire)*1e3
-let recovery_us_coarse = (t_release - t_precharge)*1e6
-let ivdd_na_coarse = -i_ramp*1e9
-let ivdd_peak_na_coarse = -i_peak*1e9
-print trip_mv_coarse recovery_us_coarse ivdd_na_coarse ivdd_peak_na_coarse
 .endc

@@ -8,22 +8,27 @@ patleak start-up after a supply ramp
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
 .control
-save xdut.pre xdut.rdy
 let mid = vsupply / 2
 let tmax = tramp / 10
 if tmax gt 2u
   let tmax = 2u
 end
-tran $&tmax 2.5m 0 $&tmax
-meas tran rdy_rise when v(xdut.rdy)=mid rise=1
-meas tran first_pulse_end when v(xdut.pre)=mid fall=1 from=$&rdy_rise
+set run_step = $&tmax
+set run_mid = $&mid
+save xdut.pre xdut.rdy
+tran $run_step 2.1m 0 $run_step
+meas tran rdy_rise when v(xdut.rdy)=$run_mid rise=1
+meas tran first_pulse_end when v(xdut.pre)=$run_mid fall=1 from=$&rdy_rise
 let ready_sn0_ms = first_pulse_end * 1e3
+set ready_first = $&ready_sn0_ms
 alterparam vpre_early=1
 reset
-tran $&tmax 2.5m 0 $&tmax
-meas tran rdy_rise when v(xdut.rdy)=mid rise=1
-meas tran first_pulse_end when v(xdut.pre)=mid fall=1 from=$&rdy_rise
+save xdut.pre xdut.rdy
+tran $run_step 2.1m 0 $run_step
+meas tran rdy_rise when v(xdut.rdy)=$run_mid rise=1
+meas tran first_pulse_end when v(xdut.pre)=$run_mid fall=1 from=$&rdy_rise
 let ready_snpre_ms = first_pulse_end * 1e3
+let ready_sn0_ms = $ready_first
 let ready_ms = ready_sn0_ms
 if ready_snpre_ms gt ready_ms
   let ready_ms = ready_snpre_ms

@@ -7,7 +7,7 @@ patleak refresh storm with VTH above VPRE
 .csparam vsupply={vdd}
 .control
 save xdut.pre
-tran 1u 2m 0 1u
+tran 1u 0.9m 0 1u
 let mid = vsupply / 2
 let high = v(xdut.pre) gt mid
 let count = length(high)

@@ -6,24 +6,26 @@ patleak timer period over the supply range
 * one run at each supply; the period extractor compares them with the nominal one
 .csparam twrite={twrite}
 .control
-save xdut.pre
 op
 let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
 let tmax = (tstop - twrite) / 5000
 if tmax lt 0.5u
   let tmax = 0.5u
 end
-tran $&tmax $&tstop 0 $&tmax
+set run_stop = $&tstop
+set run_step = $&tmax
+save xdut.pre
+tran $run_step $run_stop 0 $run_step
 let pre = v(xdut.pre)
 write nominal.raw pre
 alterparam vdd=1.08
 reset
-tran $&tmax $&tstop 0 $&tmax
+tran $run_step $run_stop 0 $run_step
 let pre = v(xdut.pre)
 write low.raw pre
 alterparam vdd=1.32
 reset
-tran $&tmax $&tstop 0 $&tmax
+tran $run_step $run_stop 0 $run_step
 let pre = v(xdut.pre)
 write high.raw pre
 .endc

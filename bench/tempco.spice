@@ -6,7 +6,6 @@ patleak timer period at 25 C and at 70 C
 * one run at 25 C, one at 70 C; the period extractor compares room.raw with hot.raw
 .csparam twrite={twrite}
 .control
-save xdut.pre
 option temp=25
 op
 let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
@@ -14,17 +13,24 @@ let tmax = (tstop - twrite) / 5000
 if tmax lt 0.5u
   let tmax = 0.5u
 end
-tran $&tmax $&tstop 0 $&tmax
+set run_stop = $&tstop
+set run_step = $&tmax
+save xdut.pre
+tran $run_step $run_stop 0 $run_step
 let pre = v(xdut.pre)
 write room.raw pre
 option temp=70
+save all
 op
 let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
 let tmax = (tstop - twrite) / 5000
 if tmax lt 0.5u
   let tmax = 0.5u
 end
-tran $&tmax $&tstop 0 $&tmax
+set run_stop = $&tstop
+set run_step = $&tmax
+save xdut.pre
+tran $run_step $run_stop 0 $run_step
 let pre = v(xdut.pre)
 write hot.raw pre
 .endc

@@ -63,8 +63,8 @@ First review
      - medium
      - NMOS mirror and core devices at W/L of at most 0.05, input pair at W/L of at
        most 0.2 with at least 8 um2, PMOS load at W/L of at least 2.
-     - Rows ``bias_mirror`` and ``bias_headroom`` (bench ``bias_op``) at every
-       corner.
+     - Row ``bias_mirror`` (bench ``bias_op``) at every corner. The bench also
+       prints the diode VGS and the headroom; no row holds them yet.
    * - 7
      - PLATE has no DC path, so the operating point is singular or falls back to a
        transient one.
@@ -136,9 +136,9 @@ Second review
      - PRE is sharpened by a tapered chain of starved inverters ending in an
        unstarved driver. A regenerative latch, as first planned, stopped ngspice at
        its flip (``doc/failures.rst``), so the edge comes from gain alone.
-     - Row ``pre_edge`` (bench ``timer``, at every corner, against the 2.5 ns
-       range of the kit's Liberty tables). The SDC of the logic's flow is not built
-       yet (``flow``).
+     - Rows ``pre_rise`` and ``pre_fall`` (bench ``oneshot``, PRE loaded by the
+       logic's netlist, at every corner, against the 2.5 ns range of the kit's
+       Liberty tables). The SDC of the logic's flow is not built yet (``flow``).
    * - 5
      - A ballast sized for a nominal 0.50 leaves 10 to 20% of real timers below
        0.35 at typical.

@@ -33,6 +33,27 @@ Start-up and RDY
 - **RDY edge moved the bias.** NB and PB gated devices on fast RDY nodes moved
   IB_COMP by 2.4% at the edge. NB gated devices were taken off switching nodes.
 
+One-shot and comparator
+-----------------------
+
+- **Latch ring in the first one-shot.** Three latches (set, end, arm) flipped when
+  a starved pull-down overcame a keeper. ngspice stopped at the end latch's flip at
+  the same time for every maximum step from 1 to 5 us. The one-shot was rebuilt
+  as two timing capacitors and inverter chains, with no latch, keeper or
+  hysteresis.
+- **Floating NAND node.** The one-shot's START NAND left its stack node drifting
+  between 0.04 and 1.03 V. A transmission gate with a pull-down replaced it.
+- **Bias nodes kicked by mirror drains.** Wide starving mirrors kicked IB and
+  pbias through their drain overlap when a stage switched, which moved every other
+  stage. 0.3 pF on both nodes and lengthened late stages fixed it.
+- **Restart loop with FIRE stuck high.** Recharging the hold-off capacitor at the
+  pulse's start closed a high-gain loop through the hold-off detector. The
+  recharge is now starved and delayed by about 0.4 us.
+- **Comparator hysteresis.** Positive feedback in the output inverter snapped when
+  the creeping output reached its fold, and ngspice stopped there. FIRE now comes
+  from gain alone through three foot-starved inverters, with 0.1 pF on the first of
+  them so the step control sees the edge coming.
+
 Simulation
 ----------
 
@@ -50,5 +71,17 @@ Simulation
 - **Slow edges into kit cells.** A 1 MOhm and 1 pF delay in front of a kit buffer,
   used for the testbench's PMIC answer, stopped the run at the buffer's slow
   crossing. The PMIC's delay is now a logic delay, so the buffer sees a sharp edge.
+- **Floating plate drift.** With the default solver and steps of 5 to 20 us, the
+  plate cluster (256 series resistors of 55 mOhm against femtofarads and the
+  1e12 Ohm path) drifted to 25 V over 0.3 s at ss_cold and pulled SN up instead of
+  letting it decay. KLU keeps it within 1% of a run at 2 us steps.
+- **Floating stack nodes.** Middle nodes of stacked off devices, in the kit cells
+  too, drifted outside the rails (seen from -0.68 to 1.86 V), because the PSP
+  model ignores gmin. rshunt of 1e14 Ohm gives every node a DC path, and the
+  timer decks return its current to SN, PLATE and the target cell. With it the
+  whole timer runs at typical.
+- **Charge error over a long decay.** The step control weighs SN's error against
+  its whole charge, so steps of R/100 let the period drift by up to 5%. The timer
+  decks take about a thousand steps a period.
 - **Control-language comparisons.** ``let a = b > c`` in an ngspice control block
   redirects output to a file named ``c``. Comparisons use ``gt``.

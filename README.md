@@ -62,7 +62,51 @@ Interface rules:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor-level blocks, estimated wire
+loads, the logic mapped to kit cells), printed by `signoff run signoff/patleak.toml`
+with the bench named in the first column. The core is not drawn yet, so there is no
+extracted view, and the real-number model is not built, so there is no model view.
+"stops" means that ngspice ended the run with "timestep too small", so the run gave
+no figure; `signoff/pending` holds each such row.
+
+| Row (bench) | Limit | tt | ff_hot | fs_hot | sf_cold | ss_cold | Mismatch (tt) |
+|---|---|---|---|---|---|---|---|
+| function (timer, cycles) | at least 3 | 5 | 24 | 10 | stops | stops | |
+| ratio (timer) | 0.25 to 0.8 | 0.524 | 0.722 | 0.605 | stops | stops | |
+| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.524 | | | | | 25 C: 13 of 20 samples ran, 0.360 to 0.408, mean 0.386 |
+| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 11 of 20 samples ran, 3.6% (mean 0.445) |
+| tempco (tempco) | at least 8 | 9.11 | | | | | |
+| supply (supply) | at most 15% | stops | | | | | |
+| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.30 / 1.25 ms | stops | stops | 0.34 / 1.30 ms | 0.43 ms / stops | |
+| current (timer) | at most 80 nA at tt | 41.3 nA | | | | | |
+| current_hot (timer, stretch) | at most 150 nA | | 770 nA | | | | |
+| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.524 | 0.722 | 0.605 | stops | stops | |
+
+Other figures of the same runs:
+
+| Figure (bench) | tt | ff_hot | fs_hot |
+|---|---|---|---|
+| period (timer) | 901 us | 13.3 us | 34.5 us |
+| target-cell retention R (timer) | 1720 us | 18.5 us | 57.1 us |
+| shortest period over R (timer) | 0.520 | 0.720 | 0.605 |
+| VPRE current, the replica's leakage (timer) | 0.58 nA | 57 nA | 19 nA |
+| comparator trip error at the corner's slope (comp) | +0.09 mV | -11.3 mV | -7.8 mV |
+| PRE rise / fall at the logic's clock pins (oneshot) | 0.19 / 0.20 ns | 0.14 / 0.17 ns | 0.26 / 0.24 ns |
+| IB_COMP mirror error (bias_op) | 0.43% | 0.65% | 0.41% |
+
+Known limits of this first cut:
+
+- The whole timer runs at tt, ff_hot and fs_hot. At sf_cold and ss_cold, and in
+  about half of the mismatch samples, ngspice stops with "timestep too small" at an
+  edge (RDY, a comparator trip or a precharge pulse); see `doc/failures.rst`.
+- ff_hot draws 770 nA, mostly the one-shot's switching charge (about 2.7 pC a
+  pulse at a 13 us period), against the 150 nA stretch target.
+- The nominal ratio at tt is 0.524; with mismatch the mean falls to about 0.39,
+  close to the 0.35 limit. The ballast is not yet re-centred.
+- The testbenches add three simulation aids, each stated in its deck: 1e12 Ohm from
+  PLATE to SN, rshunt of 1e14 Ohm on every node with its current returned to SN,
+  PLATE and the target cell, and breakpoints through the supply ramp and start-up.
+
 
 ## Tools
 
