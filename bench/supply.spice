@@ -3,30 +3,52 @@ patleak timer period over the supply range
 .include bench/timer_fixture.spice
 
 * MEASURE
-* one run at each supply; the period extractor compares them with the nominal one
-.csparam twrite={twrite}
+* One run at the corner's supply and one at each end of the range. Each run stops at
+* the third rising PRE after the power-up pulse, so it holds two whole periods; the
+* period extractor compares the longest of each end with the nominal one.
+.csparam vsupply={vdd}
 .control
-op
-let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
-let tmax = (tstop - twrite) / 5000
-if tmax lt 0.5u
-  let tmax = 0.5u
+set names = ( nominal low high )
+set supplies = ( $&vsupply 1.08 1.32 )
+foreach pick 1 2 3
+  set supply = $supplies[$pick]
+  alterparam vdd=$supply
+  reset
+  op
+  let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
+  let tstop = 0.5m + 8 * retention_estimate
+  let tmax = retention_estimate / 2000
+  if tmax lt 0.5u
+    let tmax = 0.5u
+  end
+  let tstep = tmax / 10
+  let mid = $supply / 2
+  let last = 0.9999 * tstop
+  set run_mid = $&mid
+  set run_last = $&last
+  save xdut.pre
+  stop when v(xdut.pre) > $run_mid
+  tran $&tstep $&tstop 0 $&tmax
+  set rises = 0
+  while $rises lt 3
+    if time[length(time)-1] ge $run_last
+      break
+    end
+    delete all
+    stop when v(xdut.pre) < $run_mid
+    resume
+    if time[length(time)-1] ge $run_last
+      break
+    end
+    delete all
+    stop when v(xdut.pre) > $run_mid
+    resume
+    let next = $rises + 1
+    set rises = $&next
+  end
+  delete all
+  let pre = v(xdut.pre)
+  write $names[$pick].raw pre
 end
-set run_stop = $&tstop
-set run_step = $&tmax
-save xdut.pre
-tran $run_step $run_stop 0 $run_step
-let pre = v(xdut.pre)
-write nominal.raw pre
-alterparam vdd=1.08
-reset
-tran $run_step $run_stop 0 $run_step
-let pre = v(xdut.pre)
-write low.raw pre
-alterparam vdd=1.32
-reset
-tran $run_step $run_stop 0 $run_step
-let pre = v(xdut.pre)
-write high.raw pre
 .endc
 .end

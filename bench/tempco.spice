@@ -3,35 +3,50 @@ patleak timer period at 25 C and at 70 C
 .include bench/timer_fixture.spice
 
 * MEASURE
-* one run at 25 C, one at 70 C; the period extractor compares room.raw with hot.raw
-.csparam twrite={twrite}
+* One run at 25 C and one at 70 C. Each run stops at the third rising PRE after the
+* power-up pulse, so it holds two whole periods; the period extractor divides the
+* longest period of room.raw by that of hot.raw.
+.csparam vsupply={vdd}
 .control
-option temp=25
-op
-let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
-let tmax = (tstop - twrite) / 5000
-if tmax lt 0.5u
-  let tmax = 0.5u
+set names = ( room hot )
+set temperatures = ( 25 70 )
+foreach pick 1 2
+  option temp=$temperatures[$pick]
+  op
+  let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
+  let tstop = 0.5m + 8 * retention_estimate
+  let tmax = retention_estimate / 2000
+  if tmax lt 0.5u
+    let tmax = 0.5u
+  end
+  let tstep = tmax / 10
+  let mid = vsupply / 2
+  let last = 0.9999 * tstop
+  set run_mid = $&mid
+  set run_last = $&last
+  save xdut.pre
+  stop when v(xdut.pre) > $run_mid
+  tran $&tstep $&tstop 0 $&tmax
+  set rises = 0
+  while $rises lt 3
+    if time[length(time)-1] ge $run_last
+      break
+    end
+    delete all
+    stop when v(xdut.pre) < $run_mid
+    resume
+    if time[length(time)-1] ge $run_last
+      break
+    end
+    delete all
+    stop when v(xdut.pre) > $run_mid
+    resume
+    let next = $rises + 1
+    set rises = $&next
+  end
+  delete all
+  let pre = v(xdut.pre)
+  write $names[$pick].raw pre
 end
-set run_stop = $&tstop
-set run_step = $&tmax
-save xdut.pre
-tran $run_step $run_stop 0 $run_step
-let pre = v(xdut.pre)
-write room.raw pre
-option temp=70
-save all
-op
-let tstop = 0.5m + 2.5 * 20e-15 * 0.2 / abs(i(vmon))
-let tmax = (tstop - twrite) / 5000
-if tmax lt 0.5u
-  let tmax = 0.5u
-end
-set run_stop = $&tstop
-set run_step = $&tmax
-save xdut.pre
-tran $run_step $run_stop 0 $run_step
-let pre = v(xdut.pre)
-write hot.raw pre
 .endc
 .end

@@ -7,10 +7,11 @@ patleak timer period, retention and supply current
 .csparam twrite={twrite}
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
+.csparam vprecharge={vpre}
 .control
 op
 let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
-let tstop = 0.5m + 3.5 * retention_estimate
+let tstop = 0.5m + 8 * retention_estimate
 * About 1000 steps a period: a longer step lets SN's charge error grow to a few percent
 * of the period, because the step control weighs it against SN's whole charge.
 let tmax = retention_estimate / 2000
@@ -18,8 +19,48 @@ if tmax lt 0.5u
   let tmax = 0.5u
 end
 let tstep = tmax / 10
+let mid = vsupply / 2
+let lost = vprecharge - 0.2
+let last = 0.9999 * tstop
+set run_mid = $&mid
+set run_lost = $&lost
+set run_last = $&last
 save xdut.pre cell wl miss vidd#branch vipre#branch
+
+* RUN LENGTH
+* PRE rises with the supply and falls after the first pulse. The run stops at the fifth
+* rising PRE after that (four whole periods), and not before the target cell has lost
+* 200 mV. tstop only bounds a run whose period is far too long.
+stop when v(xdut.pre) > $run_mid
 tran $&tstep $&tstop 0 $&tmax
+set rises = 0
+while $rises lt 5
+  if time[length(time)-1] ge $run_last
+    break
+  end
+  delete all
+  stop when v(xdut.pre) < $run_mid
+  resume
+  if time[length(time)-1] ge $run_last
+    break
+  end
+  delete all
+  stop when v(xdut.pre) > $run_mid
+  resume
+  let next = $rises + 1
+  set rises = $&next
+end
+let early = time lt (twrite + 5u)
+let cell_late = v(cell) + 10 * early
+if vecmin(cell_late) gt $run_lost
+  if time[length(time)-1] lt $run_last
+    delete all
+    stop when v(cell) < $run_lost
+    resume
+  end
+end
+delete all
+
 let pre = v(xdut.pre)
 let ivdd = i(vidd)
 let ivpre = i(vipre)

@@ -1,6 +1,6 @@
 * Shared by the timer decks. The including deck sets tramp, twrite, vpre_early,
 * vpre_pin, vth_pin and rplate before this file.
-.param rshunt=1e14
+.param rshunt=1e13 $ equal to the rshunt option of signoff/patleak.toml
 .include spice/patleak.spice
 .include spice/patleak_core.spice
 .include spice/patleak_array.spice
@@ -41,18 +41,21 @@ CVTH vth 0 10p
 * held through the ramp, then released by a kit buffer
 VRST rst_src 0 pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
 XBRST rst_n rst_src pmic 0 sg13g2_buf_1
+CRST rst_n 0 20f
 
 * PMIC
 * Answers each request 1 us later through a kit buffer. The delay is a logic delay, so
-* the buffer sees a sharp edge; a slow RC edge into a kit cell stops ngspice.
+* the buffer sees a logic output's 1 ns edge; a slow RC edge into a kit cell stops
+* ngspice. ACK and RST_N carry the same 20 fF of wire as REQ and MISS.
 XBREQ req_seen req pmic 0 sg13g2_buf_1
 AREQ [req_seen] [req_logic] pmic_in
 AACK req_logic ack_logic pmic_delay
 AACKOUT [ack_logic] [ack_drive] pmic_out
 XBACK ack ack_drive pmic 0 sg13g2_buf_1
+CACK ack 0 20f
 .model pmic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model pmic_delay d_buffer(rise_delay=1u fall_delay=1u)
-.model pmic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
+.model pmic_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 CREQ req 0 20f
 XBMISS miss_seen miss pmic 0 sg13g2_buf_1
 CMISS miss 0 20f
@@ -63,13 +66,14 @@ XDUT vdd 0 vpre vth rst_n ack req miss patleak
 RPLATE xdut.xcore.plate xdut.sn {rplate}
 
 * SHUNT RETURN
-* The configuration's rshunt (1e14 Ohm from every node) gives floating stack nodes in the
-* kit cells a DC path; without it ngspice stops at edges. These sources return its 8 fA
-* to the three nodes whose leakage is measured, which is half the target cell's own
-* leakage at ss_cold.
+* The configuration's rshunt (1e13 Ohm from every node) gives floating stack nodes in the
+* kit cells a DC path; without it ngspice stops at edges. These sources return its 80 fA
+* to the four nodes whose leakage is measured, four times the target cell's own leakage
+* at ss_cold.
 BSHUNTSN 0 xdut.sn I = v(xdut.sn) / {rshunt}
 BSHUNTPLATE 0 xdut.xcore.plate I = v(xdut.xcore.plate) / {rshunt}
 BSHUNTCELL 0 cell I = v(cell) / {rshunt}
+BSHUNTMONITOR 0 monitor I = v(monitor) / {rshunt}
 
 * TARGET CELL
 * written to VPRE with the word line at VPP for 2 us, then word and bit line rest at VSS

@@ -51,8 +51,9 @@ One-shot and comparator
   recharge is now starved and delayed by about 0.4 us.
 - **Comparator hysteresis.** Positive feedback in the output inverter snapped when
   the creeping output reached its fold, and ngspice stopped there. FIRE now comes
-  from gain alone through three foot-starved inverters, with 0.1 pF on the first of
-  them so the step control sees the edge coming.
+  from gain alone through three foot-starved inverters. A 0.1 pF capacitor first
+  placed on the first of them for the step control came out once abstol and chgtol
+  were set to the design's level (see Simulation).
 
 Simulation
 ----------
@@ -71,10 +72,13 @@ Simulation
 - **Slow edges into kit cells.** A 1 MOhm and 1 pF delay in front of a kit buffer,
   used for the testbench's PMIC answer, stopped the run at the buffer's slow
   crossing. The PMIC's delay is now a logic delay, so the buffer sees a sharp edge.
-- **Floating plate drift.** With the default solver and steps of 5 to 20 us, the
-  plate cluster (256 series resistors of 55 mOhm against femtofarads and the
-  1e12 Ohm path) drifted to 25 V over 0.3 s at ss_cold and pulled SN up instead of
-  letting it decay. KLU keeps it within 1% of a run at 2 us steps.
+- **Floating plate drift.** Each unit MIM was the kit's cap_cmim, a 55 mOhm
+  resistor in series with the core capacitor, with the resistor on PLATE's side.
+  PLATE and the 256 inner nodes then form a floating cluster of 18 S links against
+  femtofarads, which drifted numerically: at ss_cold PLATE ran away from SN at about
+  25 V/s and dragged SN from 0.80 V to 2.12 V, and at tt the period was skewed by
+  about 4%. KLU only slowed it. The unit MIM is now the kit's bare core capacitor
+  element (``cmim_core``, w and l in plain micrometres), which does not drift.
 - **Floating stack nodes.** Middle nodes of stacked off devices, in the kit cells
   too, drifted outside the rails (seen from -0.68 to 1.86 V), because the PSP
   model ignores gmin. rshunt of 1e14 Ohm gives every node a DC path, and the
@@ -85,3 +89,23 @@ Simulation
   decks take about a thousand steps a period.
 - **Control-language comparisons.** ``let a = b > c`` in an ngspice control block
   redirects output to a file named ``c``. Comparisons use ``gt``.
+- **Step control blind to the design's charges.** The default abstol (1e-12 A) and
+  chgtol (1e-14 C) are floors of the truncation-error control, and the switching
+  nodes carry nanoamps and femtocoulombs below them. Steps at the maximum landed
+  across whole edges, and the run stopped there. abstol 1e-15 and chgtol 1e-17
+  bring the floors to the design's level.
+- **KLU crawl.** With KLU, every decay after the first comparator trip needed 11 to
+  42 Newton iterations a step and crawled at tens of nanoseconds. The default sparse
+  solver takes two, with figures equal within 0.001%.
+- **Testbench edge into a kit buffer.** The testbench's PMIC drove ACK's kit buffer
+  with a 0.1 ns edge, and one mismatch sample at tt stopped with a NaN in the
+  kit's PSP model exactly at that edge. With a 1 ns edge, or the edge 1 us later,
+  the same sample runs through. ngspice's debug output showed the node voltages
+  turning NaN at that edge. The PSP model has no Newton limiting, so one runaway
+  iterate ends a run, and whether it comes depends on the path, not on the maximum
+  step.
+- **Runs longer than their figure.** Each precharge event costs about 5,000 time
+  steps (the comparator's trip, the pulse and the logic), against a few hundred for
+  a whole decay, and the start-up deck ran on for 2 ms after its figure. Every deck
+  now stops its transient once its figure exists (``stop when`` on PRE's edges, then
+  ``resume``).

@@ -37,12 +37,8 @@ CW_SECOND SECOND VSS 1f $ estimated wire load
 * falling edges travel only a few hundred millivolts before the next stage answers.
 XM9 THIRD SECOND VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 XM10 THIRD SECOND FOOT3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-* three times IB, so THIRD falls from VDD fast enough with XC3 on it
+* three times IB, so THIRD falls from VDD fast enough
 XM11 FOOT3 IB VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1 ad=0.51p pd=3.68u as=0.51p ps=3.68u
-* About 0.1 pF on the first node that snaps, so the step control sees it coming. With only
-* wire load here, a 20 us step lands across the whole transition and ngspice stops with
-* "timestep too small". THIRD rises through XM9, so the cap costs little on the trip edge.
-XC3 THIRD VSS cap_cmim w=8.2u l=8.2u
 CW_THIRD THIRD VSS 1f $ estimated wire load
 
 XM12 FOURTH THIRD VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
