@@ -143,9 +143,11 @@ Second review
      - A ballast sized for a nominal 0.50 leaves 10 to 20% of real timers below
        0.35 at typical.
      - medium
-     - The ballast is sized for a nominal ratio near 0.57 at tt.
+     - Not fixed yet. The ballast is 58 um square, which gives a nominal ratio of
+       0.503 at tt. Growing it for a nominal ratio near 0.59 waits for the dead
+       time at ff_hot to be cut, because ff_hot already sits at 0.715.
      - Row ``ratio_mismatch_typ`` (bench ``timer``, 20 mismatch samples at tt and
-       25 C, every sample inside 0.35 to 0.65).
+       25 C, every sample inside 0.35 to 0.65), pending.
    * - 6
      - The ratio rows use the longest period, so a second pulse in every period
        passes them while MISS is set each cycle.

@@ -97,13 +97,20 @@ Simulation
 - **KLU crawl.** With KLU, every decay after the first comparator trip needed 11 to
   42 Newton iterations a step and crawled at tens of nanoseconds. The default sparse
   solver takes two, with figures equal within 0.001%.
-- **Testbench edge into a kit buffer.** The testbench's PMIC drove ACK's kit buffer
-  with a 0.1 ns edge, and one mismatch sample at tt stopped with a NaN in the
-  kit's PSP model exactly at that edge. With a 1 ns edge, or the edge 1 us later,
-  the same sample runs through. ngspice's debug output showed the node voltages
-  turning NaN at that edge. The PSP model has no Newton limiting, so one runaway
-  iterate ends a run, and whether it comes depends on the path, not on the maximum
-  step.
+- **Stops at the testbench's ACK edge.** Every stop of a timer deck seen with the
+  present settings came exactly 1 us after a falling PRE, where the testbench's
+  PMIC answers on ACK and the logic's ACK flop sees the edge: the ss_cold timer,
+  three mismatch samples at 25 C, and one of the faulted array at 70 C. ngspice's
+  debug output showed the node voltages turning NaN there. The PSP model has no
+  Newton limiting, so one runaway iterate ends a run, and whether it comes depends
+  on the path: a 1 ns in place of a 0.1 ns edge, ACK answered 2 us late, 20 fF on
+  ACK, or rshunt at 1e12 Ohm each carried a failing sample through, and the two of
+  them taken into every run (the 1 ns edge, the 20 fF) moved the stop to other runs.
+  Not fixed yet; the rows affected stand in ``signoff/pending``.
+- **Run-length monitor loaded by rshunt.** The timer decks size their run from the
+  current that a second cell draws at VPRE. rshunt's 80 fA on that node is four
+  times the cell's leakage at ss_cold, so the run ended after one period. Its
+  current is now returned like that of SN, PLATE and the target cell.
 - **Runs longer than their figure.** Each precharge event costs about 5,000 time
   steps (the comparator's trip, the pulse and the logic), against a few hundred for
   a whole decay, and the start-up deck ran on for 2 ms after its figure. Every deck

@@ -63,50 +63,70 @@ Interface rules:
 ## Results
 
 Every figure below is from the schematic (transistor-level blocks, estimated wire
-loads, the logic mapped to kit cells), printed by `signoff run signoff/patleak.toml`
-with the bench named in the first column. The core is not drawn yet, so there is no
+loads, the logic mapped to kit cells). Each is printed by the bench named in the
+first column, run through signoff at that corner, as `signoff run
+signoff/patleak.toml` runs it in CI. The core is not drawn yet, so there is no
 extracted view, and the real-number model is not built, so there is no model view.
-"stops" means that ngspice ended the run with "timestep too small", so the run gave
-no figure; `signoff/pending` holds each such row.
+"stops" means that ngspice ended the run with "timestep too small" (a NaN in the
+kit's PSP model), so the run gave no figure; `signoff/pending` holds each such row.
 
 | Row (bench) | Limit | tt | ff_hot | fs_hot | sf_cold | ss_cold | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| function (timer, cycles) | at least 3 | 5 | 24 | 10 | stops | stops | |
-| ratio (timer) | 0.25 to 0.8 | 0.524 | 0.722 | 0.605 | stops | stops | |
-| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.524 | | | | | 25 C: 13 of 20 samples ran, 0.360 to 0.408, mean 0.386 |
-| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 11 of 20 samples ran, 3.6% (mean 0.445) |
-| tempco (tempco) | at least 8 | 9.11 | | | | | |
-| supply (supply) | at most 15% | stops | | | | | |
-| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.30 / 1.25 ms | stops | stops | 0.34 / 1.30 ms | 0.43 ms / stops | |
+| function (timer, cycles) | at least 3 | 4 | 4 | 4 | 4 | stops | |
+| ratio (timer) | 0.25 to 0.8 | 0.503 | 0.715 | 0.601 | 0.494 | stops | |
+| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.503 | | | | | row ratio_mismatch_typ, 25 C: 17 of 20 samples ran, 0.343 to 0.414, mean 0.369, samples 3 and 10 below 0.35, 3 stop |
+| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 4.2% over 20 samples at 70 C (0.407 to 0.475, mean 0.438) |
+| tempco (tempco) | at least 8 | 9.26 | | | | | |
+| supply (supply) | at most 15% | 0.073% | | | | | |
+| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.30 / 1.26 ms | 0.23 / 1.18 ms | 0.29 / 1.23 ms | 0.34 / 1.30 ms | 0.43 / 1.38 ms | |
 | current (timer) | at most 80 nA at tt | 41.3 nA | | | | | |
-| current_hot (timer, stretch) | at most 150 nA | | 770 nA | | | | |
-| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.524 | 0.722 | 0.605 | stops | stops | |
+| current_hot (timer, stretch) | at most 150 nA | | 2733 nA | | | | |
+| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.503 | 0.715 | 0.601 | 0.494 | stops | |
 
-Other figures of the same runs:
+The timer decks stop at the fifth rising PRE after the power-up pulse, so "cycles"
+is at most 4. Other figures of the same runs:
 
-| Figure (bench) | tt | ff_hot | fs_hot |
-|---|---|---|---|
-| period (timer) | 901 us | 13.3 us | 34.5 us |
-| target-cell retention R (timer) | 1720 us | 18.5 us | 57.1 us |
-| shortest period over R (timer) | 0.520 | 0.720 | 0.605 |
-| VPRE current, the replica's leakage (timer) | 0.58 nA | 57 nA | 19 nA |
-| comparator trip error at the corner's slope (comp) | +0.09 mV | -11.3 mV | -7.8 mV |
-| PRE rise / fall at the logic's clock pins (oneshot) | 0.19 / 0.20 ns | 0.14 / 0.17 ns | 0.26 / 0.24 ns |
-| IB_COMP mirror error (bias_op) | 0.43% | 0.65% | 0.41% |
+| Figure (bench) | tt | ff_hot | fs_hot | sf_cold | ss_cold |
+|---|---|---|---|---|---|
+| period (timer) | 863 us | 13.2 us | 34.3 us | 23.4 ms | stops |
+| target-cell retention R (timer) | 1716 us | 18.4 us | 57.0 us | 47.3 ms | stops |
+| shortest period over R (timer) | 0.503 | 0.713 | 0.601 | 0.494 | stops |
+| VPRE current, the replica's leakage (timer) | 0.61 nA | 57 nA | 19 nA | 0.021 nA | stops |
+| VDD current over the periods run (timer) | 41.3 nA | 2733 nA | 119 nA | 33.4 nA | stops |
+| repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | stops / 4 | 4 / 4 | 4 / 4 |
+| comparator trip error at the corner's slope (comp) | +0.19 mV | -9.4 mV | -6.9 mV | +1.5 mV | -0.4 mV |
+| PRE rise / fall at the logic's clock pins (oneshot) | 0.19 / 0.19 ns | 0.14 / 0.16 ns | 0.25 / 0.23 ns | 0.14 / 0.17 ns | 0.27 / 0.29 ns |
+| precharge pulse (oneshot) | 6.3 us | 3.3 us | 4.0 us | 5.9 us | see below |
+| IB_COMP mirror error (bias_op) | 0.43% | 0.65% | 0.41% | 0.47% | 0.30% |
 
 Known limits of this first cut:
 
-- The whole timer runs at tt, ff_hot and fs_hot. At sf_cold and ss_cold, and in
-  about half of the mismatch samples, ngspice stops with "timestep too small" at an
-  edge (RDY, a comparator trip or a precharge pulse); see `doc/failures.rst`.
-- ff_hot draws 770 nA, mostly the one-shot's switching charge (about 2.7 pC a
-  pulse at a 13 us period), against the 150 nA stretch target.
-- The nominal ratio at tt is 0.524; with mismatch the mean falls to about 0.39,
-  close to the 0.35 limit. The ballast is not yet re-centred.
+- ngspice still stops now and then with "timestep too small". ngspice's debug
+  output shows NaN node voltages at the stop, which comes from one runaway Newton
+  iterate in the kit's PSP model (it has no limiting). Which run stops depends on
+  the path, not on the maximum step. Every stop of a timer deck so far came exactly
+  1 us after a falling PRE, where the testbench's answer on ACK reaches the logic's
+  ACK flop: the ss_cold timer and 3 of the 20 mismatch samples at 25 C stop this
+  way. The storm deck with VTH high stops at fs_hot, 0.296 ms into its pulse train.
+- At ff_hot and fs_hot the four periods that the timer runs lie inside the RDY
+  stage's start-up current (several microamps for about 80 us around RDY's rise at
+  ff_hot), so the VDD current there is not a settled figure.
+- At ff_hot the ratio is 0.715, above the 0.7 of the stretch row: the comparator's
+  delay, the way from FIRE to PRE and the 3.3 us pulse are dead time.
+- The nominal ratio at tt is 0.503. With mismatch the mean at 25 C is 0.369 over
+  17 samples, and two samples fall below 0.35. The ballast is not yet re-centred.
+- At ss_cold the one-shot bench's first normal FIRE (at 200 us) falls inside the
+  first pulse from RDY, which lasts 98 us there, so the bench reads no pulse for it
+  (pulses_per_fire of -1).
+- Of the two planted faults, the precharge switch's gate on PRE is caught by
+  function_tt (no cycle after the power-up pulse). The array written with m=256 is
+  not caught: the kit scales the mismatch draw by the whole area of the 256
+  devices, so that array spreads about as little as the real one (4.9% against
+  4.2%) and only its mean ratio moves (0.541 against 0.438 at 70 C).
 - The testbenches add three simulation aids, each stated in its deck: 1e12 Ohm from
-  PLATE to SN, rshunt of 1e14 Ohm on every node with its current returned to SN,
-  PLATE and the target cell, and breakpoints through the supply ramp and start-up.
-
+  PLATE to SN, rshunt of 1e13 Ohm on every node with its current returned to SN,
+  PLATE, the target cell and the run-length monitor, and breakpoints through the
+  supply ramp and start-up.
 
 ## Tools
 
