@@ -15,7 +15,6 @@ if tmax gt 2u
 end
 set run_step = $&tmax
 set run_mid = $&mid
-set names = ( ready_sn0_ms ready_snpre_ms )
 foreach early 0 1
   alterparam vpre_early=$early
   reset

@@ -147,9 +147,12 @@ The project needs, on PATH or in the environment:
 
 Both install the Python packages and build the logic netlist first. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
-The last whole run of `.ci/run` on a clean clone took 2389 s on 8 cores (spec 2140 s,
-faults 247 s) and ended in `SIGNOFF OPEN`: everything that fails stands in
-`signoff/pending`.
+The last whole run of `.ci/run` on a clean clone took 3944 s on 8 cores (spec 3067 s,
+faults 873 s) and 454 minutes of CPU (the user time of `time bash .ci/run`), and
+ended in `SIGNOFF OPEN`: everything that fails stands in `signoff/pending`. The 40
+mismatch samples and the 20 samples of the planted m=256 array take most of it, at
+about 7 minutes a run. On a machine with 2 cores the same run would not finish in
+two hours.
 
 ## Layout of the repository
 
