@@ -47,6 +47,9 @@ CRST rst_n 0 20f
 * Answers each request 1 us later through a kit buffer. The delay is a logic delay, so
 * the buffer sees a logic output's 1 ns edge; a slow RC edge into a kit cell stops
 * ngspice. ACK and RST_N carry the same 20 fF of wire as REQ and MISS.
+* Warning: the 1 ns edge and CACK were set while runs stopped with a NaN of the kit's
+* PSP model at this ACK edge. Each carried a stopped run through and moved the stop to
+* other runs, so neither is a cure (doc/failures.rst).
 XBREQ req_seen req pmic 0 sg13g2_buf_1
 AREQ [req_seen] [req_logic] pmic_in
 AACK req_logic ack_logic pmic_delay

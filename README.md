@@ -108,6 +108,10 @@ Known limits of this first cut:
   1 us after a falling PRE, where the testbench's answer on ACK reaches the logic's
   ACK flop: the ss_cold timer and 3 of the 20 mismatch samples at 25 C stop this
   way. The storm deck with VTH high stops at fs_hot, 0.296 ms into its pulse train.
+  Both the ss_cold timer and that storm run went through before ACK got its 20 fF
+  wire load. The load was kept because without it a 70 C mismatch sample stopped at
+  the same kind of edge, so these two stops are a regression of that change, still
+  to be mended.
 - At ff_hot and fs_hot the four periods that the timer runs lie inside the RDY
   stage's start-up current (several microamps for about 80 us around RDY's rise at
   ff_hot), so the VDD current there is not a settled figure.
