@@ -7,7 +7,7 @@ PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl pytest signoff test timer clean
+.PHONY: all setup rtl pytest signoff test timer crossed clean
 
 all: rtl
 
@@ -55,6 +55,12 @@ signoff: setup rtl
 # the timer at typical: period, retention and their ratio
 timer: setup rtl
 	signoff sim signoff/patleak.toml timer --corner tt --samples 0
+
+# CROSSED CORNERS
+# each block's shortest bench at the crossings of sweeps/crossed.toml, outside CI
+CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_best,ff_hot_rc_worst,sf_cold_rc_best,sf_cold_rc_worst,fs_hot_rc_best,fs_hot_rc_worst
+crossed: setup rtl
+	signoff sim sweeps/crossed.toml cell comp bias_op oneshot timer --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

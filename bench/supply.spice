@@ -17,7 +17,7 @@ foreach pick 1 2 3
   op
   let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
   let tstop = 0.5m + 8 * retention_estimate
-  let tmax = retention_estimate / 2000
+  let tmax = retention_estimate / 200
   if tmax lt 0.5u
     let tmax = 0.5u
   end

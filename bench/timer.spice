@@ -12,9 +12,9 @@ patleak timer period, retention and supply current
 op
 let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
 let tstop = 0.5m + 8 * retention_estimate
-* About 1000 steps a period: a longer step lets SN's charge error grow to a few percent
-* of the period, because the step control weighs it against SN's whole charge.
-let tmax = retention_estimate / 2000
+* The decay's step is bounded at about a hundred a period. A tenth of that step moved the
+* tt period by 0.001%; the precharge events, not the decay, set the run's length.
+let tmax = retention_estimate / 200
 if tmax lt 0.5u
   let tmax = 0.5u
 end
@@ -25,16 +25,16 @@ let last = 0.9999 * tstop
 set run_mid = $&mid
 set run_lost = $&lost
 set run_last = $&last
-save xdut.pre cell wl miss vidd#branch vipre#branch
+save xdut.pre xdut.sn xdut.xcore.plate cell wl bl miss vidd#branch vipre#branch
 
 * RUN LENGTH
-* PRE rises with the supply and falls after the first pulse. The run stops at the fifth
-* rising PRE after that (four whole periods), and not before the target cell has lost
+* PRE rises with the supply and falls after the first pulse. The run stops at the fourth
+* rising PRE after that (three whole periods), and not before the target cell has lost
 * 200 mV. tstop only bounds a run whose period is far too long.
 stop when v(xdut.pre) > $run_mid
 tran $&tstep $&tstop 0 $&tmax
 set rises = 0
-while $rises lt 5
+while $rises lt 4
   if time[length(time)-1] ge $run_last
     break
   end
@@ -62,9 +62,11 @@ end
 delete all
 
 let pre = v(xdut.pre)
+let sn = v(xdut.sn)
+let plate = v(xdut.xcore.plate)
 let ivdd = i(vidd)
 let ivpre = i(vipre)
-write timer.raw pre wl cell ivdd ivpre
+write timer.raw pre wl bl cell sn plate ivdd ivpre
 * MISS must stay low while the PMIC answers every request
 let miss_from = tramp + 10u
 meas tran miss_max max v(miss) from=$&miss_from

@@ -79,10 +79,11 @@ BSHUNTCELL 0 cell I = v(cell) / {rshunt}
 BSHUNTMONITOR 0 monitor I = v(monitor) / {rshunt}
 
 * TARGET CELL
-* written to VPRE with the word line at VPP for 2 us, then word and bit line rest at VSS
+* written to VPRE with the word line at VPP for 2 us; the bit line is released 0.2 us after
+* the word line falls, and R is timed from the later of the two falls
 VWL wl_src 0 pwl(0 0 {twrite} 0 {twrite+0.1u} {vpp} {twrite+2u} {vpp} {twrite+2.1u} 0)
 RWL wl_src wl 1k
-VBL bl_src 0 pwl(0 0 {twrite-5u} 0 {twrite-4.9u} {vpre} {twrite+4u} {vpre} {twrite+4.1u} 0)
+VBL bl_src 0 pwl(0 0 {twrite-5u} 0 {twrite-4.9u} {vpre} {twrite+2.3u} {vpre} {twrite+2.4u} 0)
 RBL bl_src bl 1k
 XCELL wl bl cell 0 target_cell
 

@@ -1,8 +1,10 @@
 """Timer figures from the raw files that the timer testbenches write.
 
 The period is the time between rising PRE edges. The retention R is the
-time from the target cell's word line falling until its storage node has
-lost 200 mV from VPRE. Currents are averaged over whole periods.
+time from the end of the target cell's write (the later of the word line's
+and the bit line's falls) until its storage node has lost 200 mV from VPRE.
+Currents are averaged over whole periods, and the drift of the floating PLATE
+against SN is taken over the same periods.
 """
 import argparse
 import os
@@ -69,16 +71,27 @@ def pre_edges(vectors, pre="pre"):
     return rises[rises > falls[0]]
 
 
-def retention(time, word_line, cell, vpre):
-    """Time from the word line's first fall until the cell has lost 200 mV from vpre."""
+def retention(time, word_line, bit_line, cell, vpre):
+    """Time from the end of the write until the cell has lost 200 mV from vpre.
+
+    The write ends at the later of the word line's first fall and the bit line's
+    first fall after the word line rose, because the cell still follows a bit
+    line at VPRE while the word line is on its way down.
+    """
+    rises = crossings(time, word_line, 0.5 * word_line.max(), rising=True)
     falls = crossings(time, word_line, 0.5 * word_line.max(), rising=False)
-    if len(falls) == 0:
-        raise MeasureError("the word line never falls, so the target cell was not written")
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("the word line never pulses, so the target cell was not written")
+    line_falls = crossings(time, bit_line, 0.5 * bit_line.max(), rising=False)
+    line_falls = line_falls[line_falls > rises[0]]
+    if len(line_falls) == 0:
+        raise MeasureError("the bit line never falls after the write, so the cell is never left to leak")
+    written = max(falls[0], line_falls[0])
     losses = crossings(time, cell, vpre - RETENTION_LOSS, rising=False)
-    losses = losses[losses > falls[0]]
+    losses = losses[losses > written]
     if len(losses) == 0:
         raise MeasureError("the target cell never lost 200 mV, so the run is shorter than R")
-    return losses[0] - falls[0]
+    return losses[0] - written
 
 
 def longest_period(vectors):
@@ -93,7 +106,7 @@ def timer_figures(vectors, vpre):
     time = vectors["time"]
     edges = pre_edges(vectors)
     result = {"cycles": max(len(edges) - 1, 0)}
-    r = retention(time, vectors["wl"], vectors["cell"], vpre)
+    r = retention(time, vectors["wl"], vectors["bl"], vectors["cell"], vpre)
     result["retention_us"] = r * 1e6
     if len(edges) < 2:
         return result
@@ -108,6 +121,10 @@ def timer_figures(vectors, vpre):
     # ivdd and ivpre are the currents drawn from VDD and VPRE, positive into the timer
     result["ivdd_na"] = average(time, vectors["ivdd"], start, stop) * 1e9
     result["ivpre_na"] = average(time, vectors["ivpre"], start, stop) * 1e9
+
+    # PLATE floats on the units' capacitors, so PLATE minus SN holds unless charge leaks onto it
+    gap = vectors["plate"] - vectors["sn"]
+    result["plate_drift_mv"] = (np.interp(stop, time, gap) - np.interp(start, time, gap)) * 1e3
     return result
 
 
@@ -142,7 +159,7 @@ def main(argv=None):
                 if "SIGNOFF_VPRE" not in os.environ:
                     parser.error("give --vpre or set SIGNOFF_VPRE")
                 vpre = float(os.environ["SIGNOFF_VPRE"])
-            result = timer_figures(load(args.raw, ("pre", "wl", "cell", "ivdd", "ivpre")), vpre)
+            result = timer_figures(load(args.raw, ("pre", "wl", "bl", "cell", "sn", "plate", "ivdd", "ivpre")), vpre)
         elif args.mode == "tempco":
             result = tempco_figures(load(args.room, ("pre",)), load(args.hot, ("pre",)))
         else:

@@ -5,11 +5,15 @@ from patleak import period, rawfile
 
 VPRE = 0.8
 VDD = 1.2
-TIMER_VECTORS = ("pre", "wl", "cell", "ivdd", "ivpre")
+TIMER_VECTORS = ("pre", "wl", "bl", "cell", "sn", "plate", "ivdd", "ivpre")
 
 
-def timer_vectors(periods, pulse=1e-6, retention=2e-3, idd=40e-9, ipre=0.6e-9, step=0.2e-6, stop=None):
-    """PRE pulses at the given periods, and a target cell that loses 200 mV in the given retention."""
+def timer_vectors(periods, pulse=1e-6, retention=2e-3, idd=40e-9, ipre=0.6e-9, step=0.2e-6, stop=None,
+                  line_fall=10.2e-6):
+    """PRE pulses at the given periods, and a target cell that loses 200 mV in the given retention.
+
+    The word line falls at 10 us and the bit line at line_fall; the cell leaks from the later.
+    """
     rises = np.concatenate(([20e-6], 20e-6 + np.cumsum(periods)))
     if stop is None:
         stop = max(rises[-1] + 5 * pulse, 15e-6 + retention * 1.5)
@@ -18,9 +22,12 @@ def timer_vectors(periods, pulse=1e-6, retention=2e-3, idd=40e-9, ipre=0.6e-9, s
     for rise in rises:
         pre[(time >= rise) & (time < rise + pulse)] = VDD
     word_line = np.where((time > 5e-6) & (time < 10e-6), 1.5, 0.0)
-    fall = 10e-6
+    bit_line = np.where((time > 2e-6) & (time < line_fall), VPRE, 0.0)
+    fall = max(10e-6, line_fall)
     cell = np.where(time < fall, VPRE, VPRE - 0.2 * (time - fall) / retention)
-    return {"time": time, "pre": pre, "wl": word_line, "cell": cell,
+    sn = VPRE - 0.1 * (time % 1e-3) / 1e-3
+    plate = sn - 0.013
+    return {"time": time, "pre": pre, "wl": word_line, "bl": bit_line, "cell": cell, "sn": sn, "plate": plate,
             "ivdd": np.full_like(time, idd), "ivpre": np.full_like(time, ipre)}
 
 
@@ -63,6 +70,27 @@ def test_power_up_pulse_is_not_a_period(tmp_path):
     assert result["cycles"] == 3
 
 
+@pytest.mark.parametrize("line_fall", [10.2e-6, 30e-6])
+def test_retention_from_the_bit_line_falling_after_the_word_line(tmp_path, line_fall):
+    # a short retention, so timing from the word line would be off by far more than the tolerance
+    result = timer(tmp_path, timer_vectors([20e-6] * 4, retention=40e-6, step=0.01e-6, line_fall=line_fall))
+    assert result["retention_us"] == pytest.approx(40, abs=0.02)
+    assert result["ratio"] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_retention_from_the_word_line_falling_after_the_bit_line(tmp_path):
+    # the bit line is released first, so the cell leaks from the word line's fall
+    vectors = timer_vectors([20e-6] * 4, retention=40e-6, step=0.01e-6, line_fall=8e-6)
+    assert timer(tmp_path, vectors)["retention_us"] == pytest.approx(40, abs=0.02)
+
+
+def test_bit_line_that_never_falls_fails(tmp_path):
+    vectors = timer_vectors([1e-3] * 3)
+    vectors["bl"] = np.full_like(vectors["time"], VPRE)
+    with pytest.raises(period.MeasureError):
+        timer(tmp_path, vectors)
+
+
 def test_rising_edges_not_falling(tmp_path):
     # pulses that widen, so the spacing of falling edges differs from the period
     vectors = timer_vectors([1e-3] * 3)
@@ -70,6 +98,19 @@ def test_rising_edges_not_falling(tmp_path):
     for index, rise in enumerate(period.crossings(time, pre, VDD / 2, rising=True)):
         pre[(time >= rise) & (time < rise + (index + 1) * 50e-6)] = VDD
     assert timer(tmp_path, vectors)["period_us"] == pytest.approx(1000, abs=0.5)
+
+
+@pytest.mark.parametrize("drift", [2e-3, -5e-3])
+def test_plate_drift_over_whole_periods(tmp_path, drift):
+    # PLATE walks away from SN at a steady rate; the figure is the change over the three periods
+    vectors = timer_vectors([1e-3] * 4)
+    edges = period.pre_edges(vectors)
+    vectors["plate"] = vectors["plate"] + drift * vectors["time"] / (edges[-1] - edges[0])
+    assert timer(tmp_path, vectors)["plate_drift_mv"] == pytest.approx(drift * 1e3, rel=1e-3)
+
+
+def test_steady_plate_gives_no_drift(tmp_path):
+    assert timer(tmp_path, timer_vectors([1e-3] * 4))["plate_drift_mv"] == pytest.approx(0, abs=1e-6)
 
 
 def test_supply_current_sign(tmp_path):
@@ -89,7 +130,8 @@ def test_run_shorter_than_retention_fails(tmp_path):
 
 def test_names_as_ngspice_writes_them(tmp_path):
     vectors = timer_vectors([1e-3] * 3)
-    renamed = {"time": vectors["time"], "v(pre)": vectors["pre"], "v(wl)": vectors["wl"],
+    renamed = {"time": vectors["time"], "v(pre)": vectors["pre"], "v(wl)": vectors["wl"], "v(bl)": vectors["bl"],
+               "v(sn)": vectors["sn"], "v(plate)": vectors["plate"],
                "v(cell)": vectors["cell"], "i(ivdd)": vectors["ivdd"], "i(ivpre)": vectors["ivpre"]}
     assert timer(tmp_path, renamed)["period_us"] == pytest.approx(1000, abs=0.5)
 
