@@ -4,12 +4,14 @@ KIT       := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
+# the kit's PCells need KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl pytest signoff test timer crossed clean
+.PHONY: all setup rtl layout pytest signoff test timer crossed clean
 
-all: rtl
+all: rtl layout
 
 # PYTHON PACKAGES
 setup: build/setup.stamp
@@ -39,13 +41,25 @@ build/rtl/patleak_ctrl.spice: build/rtl/patleak_ctrl.json scripts/gate_netlist.p
 	$(PYTHON) scripts/gate_netlist.py $< $(KIT_SPICE) --top patleak_ctrl > $@.tmp
 	mv $@.tmp $@
 
+# LAYOUT
+# the drawn core, read by signoff/core.toml; never committed
+layout: build/layout/patleak_core.gds
+
+build/layout/patleak_core.gds: layout/patleak_core.py spice/patleak_core.spice spice/patleak_array.spice spice/patleak_comp.spice
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/patleak_core.py --out $@
+
+# the layout plot in doc/, written from the same script
+doc/patleak_core.png: build/layout/patleak_core.gds
+	$(KLAYOUT_PYTHON) layout/patleak_core.py --out build/layout/patleak_core.gds --png $@
+
 # TESTS
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
