@@ -9,13 +9,15 @@ CVDD supply 0 1n
 VSTEPS ramp_steps 0 pulse(0 1n 0 12.5n 12.5n 0 50n 220)
 RSTEPS ramp_steps 0 1k
 
-* Stands in for patleak_bias, sourcing IB_COMP from VDD. It scales as T/R(rhigh) per corner
-* (tt 5 nA, ss_cold 3, sf_cold 4.3, fs_hot 6.4, ff_hot 9), told apart by temperature and supply.
-BIB supply ib I = v(supply)/{vdd} * (temper > 50 ? (vdd > 1.2 ? 9n : 6.4n) : (temper < 10 ? (vdd > 1.2 ? 4.3n : 3n) : 5n))
+* Stands in for patleak_bias. It scales as T/R(rhigh) per corner (tt 5 nA, ss_cold 3,
+* sf_cold 4.3, fs_hot 6.4, ff_hot 9), told apart by temperature and supply, and is drawn from
+* a supply of its own, so the comparator's current excludes it.
+VBIAS bias_supply 0 pwl(0 0 10u {vdd})
+BIB bias_supply ib I = v(supply)/{vdd} * (temper > 50 ? (vdd > 1.2 ? 9n : 6.4n) : (temper < 10 ? (vdd > 1.2 ? 4.3n : 3n) : 5n))
 
 * SN decay slope in V/s, picked the same way
-* (tt 0.11 mV/us, ss_cold 0.8 uV/us, sf_cold 4.3 uV/us, fs_hot 3.5 mV/us, ff_hot 11.5 mV/us)
-BSLOPE slope 0 V = temper > 50 ? (vdd > 1.2 ? 11.5e3 : 3.5e3) : (temper < 10 ? (vdd > 1.2 ? 4.3 : 0.8) : 110)
+* (tt 0.096 mV/us, ss_cold 0.68 uV/us, sf_cold 3.5 uV/us, fs_hot 3 mV/us, ff_hot 10 mV/us, with the 63 um ballast)
+BSLOPE slope 0 V = temper > 50 ? (vdd > 1.2 ? 10e3 : 3e3) : (temper < 10 ? (vdd > 1.2 ? 3.5 : 0.68) : 96)
 RSLOPE slope 0 1k
 
 * SN, shaped in .control
@@ -70,6 +72,7 @@ meas tran t_fire when v(fire)=half rise=1 from=$&t_start
 meas tran inp_fire find v(inp) when v(fire)=half rise=1 from=$&t_start
 meas tran inm_fire find v(inm) when v(fire)=half rise=1 from=$&t_start
 meas tran t_release when v(fire)=half fall=1 from=$&t_precharge
+meas tran t_cross when v(inp)=v(inm) fall=1 from=$&t_start
 let t_quiet = t_start + 0.9*(t_fire - t_start)
 meas tran i_ramp avg i(vvdd) from=$&t_start to=$&t_quiet
 meas tran i_peak min i(vvdd) from=$&t_start to=$&t_precharge
@@ -77,6 +80,15 @@ let trip_mv = (inp_fire - inm_fire)*1e3
 let recovery_us = (t_release - t_precharge)*1e6
 let ivdd_na = -i_ramp*1e9
 let ivdd_peak_na = -i_peak*1e9
-print trip_mv recovery_us ivdd_na ivdd_peak_na
+let delay_us = (t_fire - t_cross)*1e6
+print trip_mv delay_us recovery_us ivdd_na ivdd_peak_na
+
+* SIMULATOR STEPS
+* time points from the start of the ramp to FIRE's rise and to its fall
+let to_rise = (time ge t_start) * (time le t_fire)
+let to_fall = (time ge t_start) * (time le t_release)
+let steps_to_rise = mean(to_rise) * length(to_rise)
+let steps_to_fall = mean(to_fall) * length(to_fall)
+print steps_to_rise steps_to_fall
 
 .endc

@@ -17,9 +17,11 @@ BALLAST_UM = None          # ballast MIM side; None reads it from spice/patleak_
 UNIT_MIM_UM = 1.15         # 1.14 um square is below rule MIM.f
 ARRAY_SIDE = 16            # units per row and column, inside the dummy ring
 UNIT_PITCH = 2.0
+DRAIN_PAD = (1.315, 0.75)   # unit drain's via stack
 PAIR_PATTERN = "ABBA"      # common-centroid input pair, one letter a segment
 LOAD_PATTERN = "ABAB"      # interdigitated mirror load
 TRACK_PITCH = 1.0
+TRACK_GAP = 0.9            # least gap between two nets' spans on one track
 COLUMN_PITCH = 1.5
 PAD = 0.3                 # via pads
 WIRE = 0.2                 # stubs and tracks of the comparator, narrow to keep its nodes light
@@ -59,6 +61,25 @@ def read_devices(path):
     return devices
 
 
+def read_ports(path, name):
+    """Port list of a subcircuit, and the nets each instance of it is wired to."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise SystemExit(f"no subcircuit {name} in {path}")
+
+
+def instance_nets(path, name, ports):
+    """Port to net map of the first instance of subcircuit name in a netlist file."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].upper().startswith("X") and fields[-1] == name:
+            return dict(zip(ports, fields[1:-1]))
+    raise SystemExit(f"no instance of {name} in {path}")
+
+
 def to_um(value):
     value = value.lower().rstrip("m")
     scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
@@ -73,6 +94,13 @@ def ballast_side():
             params = dict(f.split("=", 1) for f in line.split() if "=" in f)
             return to_um(params["w"])
     raise SystemExit("no ballast cap_cmim in spice/patleak_array.spice")
+
+
+def copies_of(devices, unit):
+    """Devices written as off copies of the replica's access device, drawn among its units."""
+    return [d for d in devices if d["kind"] == unit["kind"] and d["g"] in RAILS
+            and d["s"] == d["g"] and abs(d["w"] / d["ng"] - unit["w"]) < 1e-6
+            and abs(d["l"] - unit["l"]) < 1e-6]
 
 
 # DRAWING HELPERS
@@ -134,8 +162,8 @@ def boxes(layout, cell, layer):
 
 
 # UNIT CELL
-def draw_unit(layout, kit, name, dummy):
-    """Access nfet with gate and source on the VSS rail, drain up to the SN plane (or to VSS)."""
+def draw_unit(layout, kit, name, drain_metal):
+    """Access nfet with gate and source on the VSS rail, drain up to drain_metal (None: VSS)."""
     cell = layout.create_cell(name)
     pen = Canvas(layout, cell)
     pitch = UNIT_PITCH
@@ -156,37 +184,53 @@ def draw_unit(layout, kit, name, dummy):
     pen.box("Metal1", 0.37, 1.03, 0.815, 1.29)
     pen.box("Metal1", 0.37, 0, 0.53, 1.29)
 
-    if dummy:
+    if drain_metal is None:
         pen.box("Metal1", 0.94, 0, 1.1, 0.88)
     else:
         pen.box("Metal1", 0.94, 0.62, 1.2, 0.88)
-        pen.pad(1.315, 0.75, 1, 5)
+        pen.pad(DRAIN_PAD[0], DRAIN_PAD[1], 1, drain_metal)
         pen.box("Metal1", 1.125, 0.56, 1.505, 0.94)
     return cell
 
 
-def draw_array(layout, kit, top, mim):
-    """Units in a ring of dummies; returns the block's bounding box."""
-    unit = draw_unit(layout, kit, "unit", dummy=False)
-    dummy = draw_unit(layout, kit, "dummy_unit", dummy=True)
+def draw_array(layout, kit, top, mim, copies):
+    """Replica units over copy rows, all in one ring of dummies.
+
+    The comparator's copies of the access device are the replica's own unit cell with its
+    drain stopped on Metal2, in the rows under the replica, so they leak as its units do.
+    Returns the block's box, the SN plane's box and the copies' drain pads, one list a row.
+    """
+    unit = draw_unit(layout, kit, "unit", 5)
+    copy = draw_unit(layout, kit, "copy_unit", 2)
+    dummy = draw_unit(layout, kit, "dummy_unit", None)
     pen = Canvas(layout, top)
-    side = ARRAY_SIDE + 2
-    for row in range(side):
-        for column in range(side):
-            ring = row in (0, side - 1) or column in (0, side - 1)
+    copy_rows = -(-copies // ARRAY_SIDE)
+    rows = ARRAY_SIDE + copy_rows + 2
+    columns = ARRAY_SIDE + 2
+    pads = [[] for _ in range(copy_rows)]
+    for row in range(rows):
+        for column in range(columns):
             x, y = column * UNIT_PITCH, row * UNIT_PITCH
-            pen.place(dummy if ring else unit, x, y)
-            if not ring:
+            slot = (row - 1) * ARRAY_SIDE + column - 1
+            if row in (0, rows - 1) or column in (0, columns - 1):
+                pen.place(dummy, x, y)
+            elif row <= copy_rows:
+                pen.place(copy if slot < copies else dummy, x, y)
+                if slot < copies:
+                    pads[row - 1].append((x + DRAIN_PAD[0], y + DRAIN_PAD[1]))
+            else:
+                pen.place(unit, x, y)
                 offset = (UNIT_PITCH - UNIT_MIM_UM) / 2
                 pen.place(mim, x + offset, y + offset)
 
     # VSS strap joining the rails
-    extent = side * UNIT_PITCH
-    for row in range(side):
+    width, height = columns * UNIT_PITCH, rows * UNIT_PITCH
+    for row in range(rows):
         pen.box("Metal1", -0.8, row * UNIT_PITCH, 0, row * UNIT_PITCH + 0.3)
-        pen.box("pSD", -0.03, row * UNIT_PITCH - 0.03, extent + 0.03, row * UNIT_PITCH + 0.33)
-    pen.box("Metal1", -0.8, 0, -0.4, (side - 1) * UNIT_PITCH + 0.3)
-    return db.DBox(0, 0, extent, extent)
+        pen.box("pSD", -0.03, row * UNIT_PITCH - 0.03, width + 0.03, row * UNIT_PITCH + 0.33)
+    pen.box("Metal1", -0.8, 0, -0.4, (rows - 1) * UNIT_PITCH + 0.3)
+    plane = db.DBox(0, (copy_rows + 1) * UNIT_PITCH, width, height)
+    return db.DBox(0, 0, width, height), plane, pads
 
 
 # COMPARATOR
@@ -236,7 +280,8 @@ class Segment:
             self.terminals["g"] = (gate_x, gate_y)
         else:
             # source and drain pads at the strips' top ends, gate contact above the channel
-            # on a long gate, else on a poly arm past the drain
+            # on a long gate, else on a poly arm past the source, away from the drain's
+            # stub, so the gate-drain wiring adds little Miller capacitance
             strips.sort(key=lambda b: b.left)
             source, drain = strips[0], strips[-1]
             for name, strip in (("s", source), ("d", drain)):
@@ -248,10 +293,10 @@ class Segment:
                 extra.append(("GatPoly", db.DBox(poly.left, poly.top - 0.05, poly.right,
                                                  top + 0.37)))
             else:
-                gate_x = drain.center().x + 0.55
+                gate_x = source.center().x - 0.55
                 extra.append(("GatPoly", db.DBox(poly.left, poly.top - 0.05, poly.right,
                                                  top + 0.23)))
-                extra.append(("GatPoly", db.DBox(poly.left, top + 0.07, gate_x + 0.15,
+                extra.append(("GatPoly", db.DBox(gate_x - 0.15, top + 0.07, poly.right,
                                                  top + 0.23)))
                 extra.append(("GatPoly", db.DBox(gate_x - 0.15, top + 0.07, gate_x + 0.15,
                                                  top + 0.37)))
@@ -287,17 +332,27 @@ def split(device, pattern=None):
     return [dict(device, w=width) for _ in range(count)]
 
 
-def comparator_rows(devices):
-    """The pair and the other NMOS below the channel, the load and the other PMOS above it."""
-    pair = [d for d in devices if d["kind"] == "nmos" and d["g"] in ("INP", "INM")]
-    pair.sort(key=lambda d: d["g"] != "INP")
+def comparator_rows(devices, ports):
+    """The pair and the other NMOS below the channel, the load and the other PMOS above it.
+
+    The pair is the two NMOS of one size whose gates are two different ports and whose
+    sources meet. The load is the PMOS mirror whose drains are the pair's.
+    """
+    nmos = [d for d in devices if d["kind"] == "nmos" and d["g"] in ports]
+    pair = []
+    for first in nmos:
+        for second in nmos:
+            if (ports.index(first["g"]) < ports.index(second["g"]) and first["s"] == second["s"]
+                    and (first["w"], first["l"], first["ng"])
+                    == (second["w"], second["l"], second["ng"])):
+                pair = [first, second]
     pair_drains = {d["d"] for d in pair}
     load = []
     for gate in sorted(pair_drains):
         mirror = [d for d in devices if d["kind"] == "pmos" and d["g"] == gate
                   and d["s"] == "VDD" and d["d"] in pair_drains]
-        if {d["d"] for d in mirror} == pair_drains and len(mirror) == 2:
-            load = mirror
+        if len(pair) == 2 and {d["d"] for d in mirror} == pair_drains and len(mirror) == 2:
+            load = sorted(mirror, key=lambda d: d["d"] != pair[0]["d"])
     if len(pair) != 2 or len(load) != 2:
         raise SystemExit("comparator: no input pair or mirror load found")
 
@@ -316,15 +371,36 @@ def comparator_rows(devices):
     return bottom, top
 
 
-def draw_comparator(layout, kit, top_cell, devices, origin, left_nets, right_nets):
-    """Two rows of devices around a channel of Metal3 tracks, one track a net.
+def pack_tracks(spans, bands):
+    """Track index of every net. Each band gets its own tracks, lowest band first, and nets
+    of a band share a track where their spans stay apart."""
+    index = {}
+    base = 0
+    for band in bands:
+        ends = []   # right end of each track used so far in this band
+        for net in band:
+            left, right = min(spans[net]), max(spans[net])
+            for track, end in enumerate(ends):
+                if left - end >= TRACK_GAP:
+                    ends[track] = right
+                    break
+            else:
+                track = len(ends)
+                ends.append(right)
+            index[net] = base + track
+        base += len(ends)
+    return index
+
+
+def draw_comparator(layout, kit, top_cell, devices, ports, origin, left_nets, right_nets):
+    """Two rows of devices around a channel of Metal3 tracks.
 
     Bottom-row terminals come up on Metal2 and top-row terminals down on Metal4, so their
     stubs may share an x. Nets in left_nets and right_nets get outside columns at either end.
     """
     pen = Canvas(layout, top_cell)
     ox, oy = origin
-    bottom, top = comparator_rows(devices)
+    bottom, top = comparator_rows(devices, ports)
     segments = {}
 
     def segment(device, down):
@@ -335,57 +411,73 @@ def draw_comparator(layout, kit, top_cell, devices, origin, left_nets, right_net
                                     railed)
         return segments[key]
 
+    def line_up(row, down):
+        placed, x = [], first_x
+        for device in row:
+            seg = segment(device, down)
+            placed.append((device, seg, x))
+            x += seg.width + 0.9
+        return placed, x - 0.9
+
     columns = {net: ox + 0.6 + i * COLUMN_PITCH for i, net in enumerate(left_nets)}
     first_x = ox + 0.6 + len(left_nets) * COLUMN_PITCH + 0.6
-    stubs = []   # (net, x, y_terminal, row)
+    lower, bottom_end = line_up(bottom, False)
+    upper, top_end = line_up(top, True)
+    right = max(bottom_end, top_end) + 1.2
+    columns.update({net: right + i * COLUMN_PITCH for i, net in enumerate(right_nets)})
+
+    # tracks, from bottom-only nets up to top-only ones, so stubs stay short
+    spans = {net: [x] for net, x in columns.items() if net not in RAILS}
+    reach = {}   # terminals of each net in the bottom and the top row
+    for row, placed in enumerate((lower, upper)):
+        for device, seg, x in placed:
+            for terminal, (tx, _) in seg.terminals.items():
+                if device[terminal] not in RAILS:
+                    spans.setdefault(device[terminal], []).append(x + tx)
+                    reach.setdefault(device[terminal], [0, 0])[row] += 1
+    bands = [[], [], [], []]
+    for net in sorted(spans, key=lambda net: (reach.get(net, [0, 0])[1], net)):
+        low, high = reach.get(net, [0, 0])
+        bands[0 if not high else 3 if not low else 1 if low > high else 2].append(net)
+    track_index = pack_tracks(spans, bands)
+    tracks = max(track_index.values()) + 1
 
     # bottom row, NMOS, every segment's terminals level with the tallest one's
-    placed = [(s, segment(s, False)) for s in bottom]
-    channel = oy + 1.5 + max(seg.reach - seg.floor for _, seg in placed)
-    x = first_x
-    for s, seg in placed:
+    channel = oy + 1.5 + max(seg.reach - seg.floor for _, seg, _ in lower)
+    track_y = {net: channel + 0.3 + i * TRACK_PITCH for net, i in track_index.items()}
+    channel_top = channel + 0.3 + (tracks - 1) * TRACK_PITCH + 0.5
+    stubs = []   # (net, x, y_terminal, row)
+    for device, seg, x in lower:
         base = channel - 0.5 - seg.reach
         pen.place(seg.cell, x, base)
         for terminal, (tx, ty) in seg.terminals.items():
-            stubs.append((s[terminal], x + tx, base + ty, "bottom"))
-        x += seg.width + 0.9
-    bottom_end = x - 0.9
+            stubs.append((device[terminal], x + tx, base + ty, "bottom"))
 
+    # substrate tie under the row and up both its ends, because the long-channel devices
+    # reach more than 20 um (LU.b) above the bottom one
     ptap_y = oy + 0.1
-    pen.box("Activ", first_x - 0.6, ptap_y, bottom_end, ptap_y + 0.3)
-    pen.box("pSD", first_x - 0.63, ptap_y - 0.03, bottom_end + 0.03, ptap_y + 0.33)
-    pen.box("Metal1", ox, ptap_y, bottom_end, ptap_y + 0.3)
+    pen.box("Activ", first_x - 0.7, ptap_y, bottom_end + 0.7, ptap_y + 0.3)
+    pen.box("pSD", first_x - 0.73, ptap_y - 0.03, bottom_end + 0.73, ptap_y + 0.33)
+    pen.box("Metal1", ox, ptap_y, bottom_end + 0.7, ptap_y + 0.3)
     for cx in frange(first_x - 0.4, bottom_end - 0.2, 2.0):
         pen.square("Cont", cx, ptap_y + 0.15, 0.16)
-
-    # tracks, bottom-only nets lowest and top-only nets highest, so stubs stay short
-    top_nets = {s[t] for s in top for t in "dgs"}
-    bottom_nets = {s[t] for s in bottom for t in "dgs"}
-    nets = (bottom_nets | top_nets | set(left_nets) | set(right_nets)) - RAILS
-
-    def height(net):
-        return ((net in top_nets) + (net not in bottom_nets), track_order(net))
-
-    nets = sorted(nets, key=height)
-    track_y = {net: channel + 0.3 + i * TRACK_PITCH for i, net in enumerate(nets)}
-    channel_top = channel + 0.3 + (len(nets) - 1) * TRACK_PITCH + 0.5
+    for tie_x in (first_x - 0.55, bottom_end + 0.55):
+        pen.box("Activ", tie_x - 0.15, ptap_y, tie_x + 0.15, channel - 0.5)
+        pen.box("pSD", tie_x - 0.18, ptap_y, tie_x + 0.18, channel - 0.47)
+        pen.box("Metal1", tie_x - 0.15, ptap_y, tie_x + 0.15, channel - 0.5)
+        for cy in frange(ptap_y + 1.15, channel - 0.8, 2.0):
+            pen.square("Cont", tie_x, cy, 0.16)
 
     # top row, PMOS in one well, flipped so its terminals face the channel
-    placed = [(s, segment(s, True)) for s in top]
-    x = first_x
     ceiling = channel_top
-    for s, seg in placed:
-        upper = channel_top + seg.reach
-        pen.place(seg.cell, x, upper, mirror=True)
+    for device, seg, x in upper:
+        upper_y = channel_top + seg.reach
+        pen.place(seg.cell, x, upper_y, mirror=True)
         for terminal, (tx, ty) in seg.terminals.items():
-            stubs.append((s[terminal], x + tx, upper - ty, "top"))
-        x += seg.width + 0.9
-        ceiling = max(ceiling, upper - seg.floor)
-    top_end = x - 0.9
+            stubs.append((device[terminal], x + tx, upper_y - ty, "top"))
+        ceiling = max(ceiling, upper_y - seg.floor)
 
     ntap_y = ceiling + 0.6
-    right = max(bottom_end, top_end) + 1.2
-    columns.update({net: right + i * COLUMN_PITCH for i, net in enumerate(right_nets)})
     pen.box("Activ", first_x - 0.2, ntap_y, top_end, ntap_y + 0.3)
     pen.box("Metal1", first_x - 0.2, ntap_y, max(columns.values()) + 0.15, ntap_y + 0.3)
     for cx in frange(first_x, top_end - 0.2, 2.0):
@@ -397,7 +489,6 @@ def draw_comparator(layout, kit, top_cell, devices, origin, left_nets, right_net
     for net, (_, y) in rails.items():
         if net in columns:
             pen.via(columns[net], y - 0.15 if net == "VSS" else y + 0.15, 1, 2)
-    spans = {net: [x] for net, x in columns.items() if net not in RAILS}
     for net, sx, sy, row in stubs:
         if net in RAILS and rails[net][0] == row:
             pen.box("Metal1", sx - 0.15, sy, sx + 0.15, rails[net][1])
@@ -409,7 +500,6 @@ def draw_comparator(layout, kit, top_cell, devices, origin, left_nets, right_net
         else:
             pen.box("Metal4", sx - WIRE / 2, ty, sx + WIRE / 2, sy)
             pen.via(sx, ty, 3, 4)
-        spans.setdefault(net, []).append(sx)
     for net, xs in spans.items():
         xs.sort()
         y = track_y[net]
@@ -419,12 +509,6 @@ def draw_comparator(layout, kit, top_cell, devices, origin, left_nets, right_net
                 pen.box("Metal3", x1, y - PAD / 2, x2, y + PAD / 2)
     return {"track_y": track_y, "columns": columns, "top": ntap_y + 0.7,
             "right": max(columns.values()) + 0.6, "ptap_y": ptap_y}
-
-
-def track_order(net):
-    """Quiet nets between the fast ones, so FIRST and MIRROR see little coupling."""
-    order = ["IB", "INM", "INP", "TAIL", "FIRST", "VSS", "MIRROR", "VDD", "SECOND"]
-    return (order.index(net) if net in order else len(order), net)
 
 
 def frange(start, stop, step):
@@ -454,36 +538,52 @@ def main():
     pen = Canvas(layout, top)
 
     comp = read_devices(args.comparator)
-    switch = [d for d in read_devices(ROOT / "spice/patleak_core.spice") if d["name"] == "XSW"][0]
+    ports = read_ports(args.comparator, "patleak_comp")
+    nets = instance_nets(ROOT / "spice/patleak_core.spice", "patleak_comp", ports)
+    switch = [d for d in read_devices(ROOT / "spice/patleak_core.spice")
+              if d["kind"] == "pmos" and "SN" in (d["d"], d["s"])][0]
+    access = read_devices(ROOT / "spice/patleak_unit.spice")[0]
+    copies = copies_of(comp, access)
+    if len({d["d"] for d in copies}) > 1:
+        raise SystemExit("comparator: copies of the access device on more than one drain")
+    copy_net = copies[0]["d"] if copies else None
+    copy_count = sum(d["ng"] for d in copies)
+    comp = [d for d in comp if d not in copies]
 
     # comparator at the bottom left, outside connections in columns at its ends
-    placed = draw_comparator(layout, kit, top, comp, (0.0, 0.0), ["VSS", "INP", "INM", "IB"],
-                             ["FIRE", "VDD"])
+    outputs = [p for p in ports if p not in RAILS
+               and any(d["kind"] == "pmos" and d["d"] == p for d in comp)]
+    inputs = sorted((p for p in ports if p not in RAILS and p not in outputs),
+                    key=lambda p: nets[p] != "SN")
+    left = ["VSS"] + ([copy_net] if copy_net else []) + inputs
+    placed = draw_comparator(layout, kit, top, comp, ports, (0.0, 0.0), left, outputs + ["VDD"])
     track_y, columns = placed["track_y"], placed["columns"]
 
     # replica above it, switch to its right, ballast beside both on the same Metal5 plane
     unit_mim = kit.cell("cmim", w=f"{UNIT_MIM_UM:g}u", l=f"{UNIT_MIM_UM:g}u")
     array_x, array_y = 2.0, placed["top"] + 6.0
     array_cell = layout.create_cell("replica")
-    array_box = draw_array(layout, kit, array_cell, unit_mim)
+    array_box, plane, copy_pads = draw_array(layout, kit, array_cell, unit_mim, copy_count)
     pen.place(array_cell, array_x, array_y)
-    array_box = array_box.moved(db.DVector(array_x, array_y))
+    shift = db.DVector(array_x, array_y)
+    array_box, plane = array_box.moved(shift), plane.moved(shift)
+    ballast_y = array_box.top - ballast
+    link_y = max(plane.bottom, ballast_y)
     switch_x = max(array_box.right, placed["right"]) + 2.0
     switch_right = draw_switch(layout, kit, top, switch, switch_x, placed["top"] + 1.5,
-                               array_y, BOTTOM_EDGE)
+                               link_y, BOTTOM_EDGE)
 
     ballast_mim = kit.cell("cmim", w=f"{ballast:g}u", l=f"{ballast:g}u")
     ballast_x = switch_right + 2.0
-    ballast_y = array_box.top - ballast
     pen.place(ballast_mim, ballast_x, ballast_y)
-    pen.box("Metal5", array_box.left, array_box.bottom, array_box.right, array_box.top)
-    pen.box("Metal5", array_box.right, array_box.bottom, ballast_x, array_box.bottom + 2.0)
+    pen.box("Metal5", plane.left, plane.bottom, plane.right, plane.top)
+    pen.box("Metal5", plane.right, link_y, ballast_x, link_y + 2.0)
 
     # PLATE: the unit top plates joined on TopMetal1
-    first = UNIT_PITCH + (UNIT_PITCH - UNIT_MIM_UM) / 2
-    last = (ARRAY_SIDE + 1) * UNIT_PITCH - (UNIT_PITCH - UNIT_MIM_UM) / 2
-    pen.box("TopMetal1", array_x + first - 0.3, array_y + first - 0.3,
-            array_x + last + 0.3, array_y + last + 0.3)
+    margin = (UNIT_PITCH - UNIT_MIM_UM) / 2
+    pen.box("TopMetal1", array_box.left + UNIT_PITCH + margin - 0.3,
+            plane.bottom + margin - 0.3, array_box.right - UNIT_PITCH - margin + 0.3,
+            array_box.top - UNIT_PITCH - margin + 0.3)
 
     # ballast top plate down to a VSS island under the plane, then to the VSS bus
     island_y = ballast_y - 0.6 - 0.6 - 2.0
@@ -506,7 +606,8 @@ def main():
     pen.box("Metal2", strap_x - PAD / 2, placed["ptap_y"], strap_x + PAD / 2, array_y + 0.3)
     pen.via(strap_x, placed["ptap_y"] + 0.15, 1, 2)
 
-    # outside connections: SN up to the plane, the rest down to pins at the bottom edge
+    # outside connections: SN up to the plane, the copies' drain up to their Metal2 straps,
+    # the rest down to pins at the bottom edge
     for net, x in columns.items():
         if net in RAILS:
             pen.box("Metal2", x - PAD / 2, BOTTOM_EDGE, x + PAD / 2,
@@ -514,18 +615,24 @@ def main():
             pen.label("Metal2", net, x - PAD / 2, BOTTOM_EDGE, x + PAD / 2, BOTTOM_EDGE + 0.6)
             continue
         y = track_y[net]
-        if net == "INP":
+        if net == copy_net:
             pen.via(x, y, 3, 4)
-            pen.box("Metal4", x - PAD / 2, y, x + PAD / 2, array_y + 1.0)
-            pen.via(x, array_y + 0.85, 4, 5)
-            pen.box("Metal5", x - 0.3, array_y, array_x, array_y + 1.2)
+            strap_ys = [array_y + row[0][1] for row in copy_pads]
+            pen.box("Metal4", x - PAD / 2, y, x + PAD / 2, max(strap_ys))
+            for row, strap_y in zip(copy_pads, strap_ys):
+                pen.pad(x, strap_y, 2, 4)
+                pen.box("Metal2", x, strap_y - WIRE / 2, array_x + row[-1][0], strap_y + WIRE / 2)
+            continue
+        if nets.get(net) == "SN":
+            pen.via(x, y, 3, 4)
+            pen.box("Metal4", x - PAD / 2, y, x + PAD / 2, plane.bottom + 1.0)
+            pen.via(x, plane.bottom + 0.85, 4, 5)
             continue
         pen.via(x, y, 2, 3)
         pen.box("Metal2", x - PAD / 2, BOTTOM_EDGE, x + PAD / 2, y)
-        port = {"INM": "VTH"}.get(net, net)
+        port = nets.get(net, net)
         pen.label("Metal2", port, x - PAD / 2, BOTTOM_EDGE, x + PAD / 2, BOTTOM_EDGE + 0.6)
-    pen.label("Metal5", "SN", array_box.left + 1, array_box.top - 3, array_box.left + 3,
-              array_box.top - 1)
+    pen.label("Metal5", "SN", plane.left + 1, plane.top - 3, plane.left + 3, plane.top - 1)
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
@@ -547,7 +654,7 @@ def plot(gds, png):
     view.save_image(png, 900, 800)
 
 
-def draw_switch(layout, kit, top, device, x0, y0, array_y, bottom_edge):
+def draw_switch(layout, kit, top, device, x0, y0, plane_y, bottom_edge):
     """PMOS precharge switch in its own well on VPRE; returns its right edge."""
     pen = Canvas(layout, top)
     fet = kit.cell("pmos", w=f"{device['w']:g}u", l=f"{device['l']:g}u", ng=1)
@@ -566,8 +673,8 @@ def draw_switch(layout, kit, top, device, x0, y0, array_y, bottom_edge):
     top_y = y0 + strips[-1].top - 0.15
     pen.square("Metal1", drain_x, top_y, 0.3)
     pen.pad(drain_x, top_y, 1, 4)
-    pen.box("Metal4", drain_x - PAD / 2, top_y, drain_x + PAD / 2, array_y + 1.0)
-    pen.via(drain_x, array_y + 0.85, 4, 5)
+    pen.box("Metal4", drain_x - PAD / 2, top_y, drain_x + PAD / 2, plane_y + 1.0)
+    pen.via(drain_x, plane_y + 0.85, 4, 5)
 
     gate_x = x0 + poly.center().x
     gate_y = y0 + poly.bottom - 0.22
@@ -576,13 +683,15 @@ def draw_switch(layout, kit, top, device, x0, y0, array_y, bottom_edge):
     pen.square("Cont", gate_x, gate_y, 0.16)
     pen.square("Metal1", gate_x, gate_y, 0.3)
 
-    pen.box("Activ", tap_x, y0, tap_x + 0.6, y0 + active.height())
-    pen.box("Metal1", tap_x, y0, tap_x + 0.6, y0 + active.height())
-    for cy in frange(y0 + 0.3, y0 + active.height() - 0.3, 0.5):
+    # a narrow switch still gets a tap tall enough for contacts
+    tap_top = y0 + max(active.height(), 1.0)
+    pen.box("Activ", tap_x, y0, tap_x + 0.6, tap_top)
+    pen.box("Metal1", tap_x, y0, tap_x + 0.6, tap_top)
+    for cy in frange(y0 + 0.3, tap_top - 0.3, 0.5):
         pen.square("Cont", tap_x + 0.3, cy, 0.16)
     pen.box("Metal1", tap_x, y0, source_x + 0.08, y0 + 0.3)
     right = x0 + active.right + 0.4
-    pen.box("NWell", tap_x - 0.4, gate_y - 0.6, right, y0 + active.height() + 0.6)
+    pen.box("NWell", tap_x - 0.4, gate_y - 0.6, right, max(tap_top, y0 + active.height()) + 0.6)
 
     for net, x, y in (("PRE_B", gate_x, gate_y), ("VPRE", tap_x + 0.3, y0 + 0.15)):
         pen.via(x, y, 1, 2)

@@ -3,7 +3,7 @@
 import sys
 
 UNITS = 256
-BALLAST_UM = 58.0
+BALLAST_UM = 63.0
 
 
 def main():
