@@ -8,29 +8,47 @@ patleak start-up after a supply ramp
 .csparam tramp={tramp}
 .csparam vsupply={vdd}
 .control
-let mid = vsupply / 2
 let tmax = tramp / 10
 if tmax gt 2u
   let tmax = 2u
 end
+let tstop = tramp + 2.1m
+let last = 0.9999 * tstop
 set run_step = $&tmax
-set run_mid = $&mid
+let low = vsupply / 20
+let ready_level = vsupply / 5
+set run_low = $&low
+set run_ready = $&ready_level
+set run_stop = $&tstop
+set run_last = $&last
 foreach early 0 1
   alterparam vpre_early=$early
   reset
-  save xdut.pre xdut.rdy
-  stop when v(xdut.rdy) > $run_mid
-  tran $run_step 2.1m 0 $run_step
+  save xdut.pre xdut.rdy vdd
+  * RDY can rise while VDD is still low, and the timer then cycles through the rest of
+  * a slow ramp, so the run stops at RDY's first rise, not at half of the full supply
+  stop when v(xdut.rdy) > $run_ready
+  tran $run_step $run_stop 0 $run_step
   delete all
-  if time[length(time)-1] lt 2.0999m
-    stop when v(xdut.pre) < $run_mid
+  * PRE must fall all the way, so the pulse's end at half of the supply of its
+  * moment lies inside the run even while VDD is still rising
+  if time[length(time)-1] lt $run_last
+    stop when v(xdut.pre) < $run_low
     resume
     delete all
   end
-  meas tran rdy_rise when v(xdut.rdy)=$run_mid rise=1
-  meas tran first_pulse_end when v(xdut.pre)=$run_mid fall=1 from=$&rdy_rise
+  * RDY's thresholds scale with VTH, which ramps with VDD here, so RDY can rise while
+  * VDD is still low: both edges are taken at half of the supply of their moment
+  * VDD must first reach 0.3 V, so the edges are not taken from the noise near 0 V
+  let rdy_gap = v(xdut.rdy) - 0.5 * v(vdd)
+  let pre_gap = v(xdut.pre) - 0.5 * v(vdd)
+  meas tran supply_up when v(vdd)=0.3 rise=1
+  meas tran rdy_rise when rdy_gap=0 rise=1 from=$&supply_up
+  meas tran first_pulse_end when pre_gap=0 fall=1 from=$&rdy_rise
   let ready = first_pulse_end * 1e3
+  let after = (first_pulse_end - tramp) * 1e3
   set ready_$early = $&ready
+  set after_$early = $&after
 end
 let ready_sn0_ms = $ready_0
 let ready_snpre_ms = $ready_1
@@ -38,6 +56,10 @@ let ready_ms = ready_sn0_ms
 if ready_snpre_ms gt ready_ms
   let ready_ms = ready_snpre_ms
 end
-print ready_sn0_ms ready_snpre_ms ready_ms
+let ready_after_ramp_ms = $after_0
+if $after_1 gt ready_after_ramp_ms
+  let ready_after_ramp_ms = $after_1
+end
+print ready_sn0_ms ready_snpre_ms ready_ms ready_after_ramp_ms
 .endc
 .end

@@ -1,6 +1,6 @@
 .subckt patleak VDD VSS VPRE VTH RST_N ACK REQ MISS
 * BIAS
-XBIAS IB_COMP IB_OS RDY VDD VSS patleak_bias
+XBIAS IB_COMP IB_OS RDY VTH VDD VSS patleak_bias
 
 * REPLICA, SWITCH AND COMPARATOR
 XCORE SN VPRE VTH PRE_B FIRE IB_COMP VDD VSS patleak_core
@@ -9,7 +9,7 @@ XCORE SN VPRE VTH PRE_B FIRE IB_COMP VDD VSS patleak_core
 XONESHOT FIRE RDY PRE PRE_B IB_OS VDD VSS patleak_oneshot
 
 * REQUEST LOGIC
-XCTRL PRE ACK RST_N REQ MISS VDD VSS patleak_ctrl
+XCTRL PRE ACK RST_N RDY REQ MISS VDD VSS patleak_ctrl
 
 * WIRE LOADS
 * estimated until the top level is drawn

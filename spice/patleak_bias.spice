@@ -1,40 +1,34 @@
-.subckt patleak_bias IB_COMP IB_OS RDY VDD VSS
+.subckt patleak_bias IB_COMP IB_OS RDY VTH VDD VSS
 
 * NMOS PAIR
-* every unit is 0.5/10, W/L 0.05, so the pair stays in saturation in weak inversion
-XN1 NB NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* every unit is 0.5/20, W/L 0.025, so the pair stays in saturation in weak inversion. Each
+* branch carries half the first cut's current, and the longer units keep VGS near the first cut's.
+XN1 NB NB VSS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * K = 8 separate units
-XN2_1 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_2 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_3 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_4 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_5 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_6 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_7 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XN2_8 PB NB RS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_1 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_2 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_3 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_4 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_5 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_6 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_7 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XN2_8 PB NB RS VSS sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * DEGENERATION
-* 20 legs of 131 um
-XR RS VSS VSS rhigh w=0.5u l=131u b=19
+* 40 legs of 131 um. Twice the first cut's resistor halves each branch, which now has four
+* PMOS units instead of eight, so a unit and the outputs keep their currents.
+XR RS VSS VSS rhigh w=0.5u l=131u b=39
 
 * PMOS MIRROR
-* 1 nA units, eight a branch
+* 1 nA units at tt, four a branch
 XP1_1 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP1_2 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP1_3 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP1_4 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP1_5 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP1_6 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP1_7 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP1_8 NB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP2_1 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP2_2 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP2_3 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XP2_4 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP2_5 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP2_6 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP2_7 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XP2_8 PB PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUTS
 XPC_1 IB_COMP PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -48,53 +42,79 @@ XPO_2 IB_OS PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u p
 * START-UP
 * KICK follows VDD through XCSU during a supply ramp and turns on XNS, which bridges PB to NB.
 * Once the loop runs, XNK empties KICK and then carries no current.
-XCSU KICK VDD cap_cmim w=11.5u l=11.5u
+XCSU KICK VDD cap_cmim w=11.5u l=11.5u ; start-up kick, about 0.2 pF
 XNS PB KICK NB VSS sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNK KICK NB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* RAMP DETECTOR
-* SLEW follows VDD one PMOS diode down, so XCR draws C dV/dt through XPRD while VDD
-* rises, about 1 nA at 1 V/ms. Once VDD stops, the diode current decays as C n Vt / t.
-XCR SLEW VSS cap_cmim w=26u l=26u ; about 1 pF
-XPRD SLEW SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* eight copies into an nfet diode
-XPRS_1 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_2 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_3 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_4 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_5 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_6 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_7 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPRS_8 RAMP SLEW VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNRD RAMP RAMP VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* UNIT SINK REFERENCE
+XPU UNIT PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNU UNIT UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* QUIET DETECTOR
-* QUIET rises once the copied ramp current falls below two PMOS units, about 0.15 ms after
-* VDD stops at tt. At ff_hot XNQ still leaks about 1 nA with RAMP at VSS, against 3.7 nA
-* from XPQ.
-XNQ QUIET RAMP VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPQ_1 QUIET PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPQ_2 QUIET PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* XCQ slows QUIET enough for the transient step control to follow it. A comparison node of
-* a few femtofarads between two current sources stalled ngspice at TMAX of 20 us.
-XCQ QUIET VSS cap_cmim w=8.2u l=8.2u
+* SUPPLY REPLICA
+* The comparator's first stage at its trip, with both gates on VTH. XNREF's drain is on VDD,
+* so it keeps TAIL where it is while XNREP leaves saturation, and XNREP's share of the tail
+* then falls. The pair runs at a lower current density than the comparator's and the load at
+* a higher one (narrow and long), which sets the replica's edge above the comparator's own
+* need by a margin of a few n*Vt, so it grows with temperature.
+XNTAIL TAIL UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNREF VDD VTH TAIL VSS sg13_lv_nmos w=3.3u l=10u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
+XNREP LOAD VTH TAIL VSS sg13_lv_nmos w=3.3u l=10u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
+XPLOAD LOAD LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* OUTPUT STAGE
-* Single short pull-downs and a weak RDY pull-up keep RDY low below 0.3 V of VDD. Stacked
-* nfets would leak less at ff_hot, but their floating middle node also stalled the transient.
-* XNB is the only nfet gate on QUIET and tunnels below 0.1 nA.
-XPB RDYB QUIET VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNB RDYB QUIET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNY RDY RDYB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPY RDY RDYB VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* LEVEL COMPARISON
+* Six copies of the load's current against one unit, or two while FAULT is high. SENSE rises
+* once the replica carries two thirds of its saturated current and falls below one third,
+* which gives the hysteresis.
+XPCOPY_1 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCOPY_2 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCOPY_3 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCOPY_4 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCOPY_5 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCOPY_6 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNSINK SENSE UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNHYSTSW SENSE FAULT HYST VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNHYST HYST UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* FAULT
+* One-sided stages: an unstarved switch against a unit sink. The steady ready state draws
+* nothing, a slow input costs at most the unit, and no series node is left between the two.
+XPFAULT FAULT SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNFAULT FAULT UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* READY TIMER
+* A PB copy charges TIMER once FAULT has fallen, so RDY follows only after the bias has
+* delivered C*V of its own current (about 0.15 to 0.35 ms), and never while the bias is
+* stalled. The charge is switched off while FAULT is high: below 0.45 V at ss_cold the
+* reset alone is too weak to hold TIMER.
+XPCHARGESW CHARGE FAULT VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPCHARGE TIMER PB CHARGE VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNRESET TIMER FAULT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XCT TIMER VSS cap_cmim w=11.5u l=11.5u ; sets the ready delay, about 0.2 pF
+* pulls TIMER the rest of the way once WAIT falls, so it crosses the threshold only once
+XPLATCH TIMER WAIT VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* WAIT
+XPWAIT WAIT TIMER VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNWAIT WAIT UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* OUTPUT
+* The long, weak pull-up keeps RDY low below a 0.3 V supply, where WAIT is not yet driven,
+* and bounds the crowbar current while WAIT falls to under 1 uA.
+* nfet switches in this block are at minimum length: at ff_hot a 1 um nfet leaks more than ten
+* times as much.
+XPRDY RDY WAIT VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNRDY RDY WAIT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * WIRE LOAD
 CW_PB PB VSS 10f ; estimated wire load
 CW_NB NB VSS 5f ; estimated wire load
 CW_KICK KICK VSS 2f ; estimated wire load
-CW_SLEW SLEW VSS 2f ; estimated wire load
-CW_RAMP RAMP VSS 2f ; estimated wire load
-CW_QUIET QUIET VSS 2f ; estimated wire load
-CW_RDYB RDYB VSS 2f ; estimated wire load
+CW_UNIT UNIT VSS 2f ; estimated wire load
+CW_TAIL TAIL VSS 2f ; estimated wire load
+CW_LOAD LOAD VSS 2f ; estimated wire load
+CW_SENSE SENSE VSS 2f ; estimated wire load
+CW_FAULT FAULT VSS 2f ; estimated wire load
+CW_TIMER TIMER VSS 2f ; estimated wire load
+CW_WAIT WAIT VSS 2f ; estimated wire load
 CW_RDY RDY VSS 2f ; estimated wire load
 .ends patleak_bias
