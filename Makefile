@@ -74,7 +74,7 @@ timer: setup rtl
 # each block's shortest bench at the crossings of sweeps/crossed.toml, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_best,ff_hot_rc_worst,sf_cold_rc_best,sf_cold_rc_worst,fs_hot_rc_best,fs_hot_rc_worst
 crossed: setup rtl
-	signoff sim sweeps/crossed.toml cell comp bias_op oneshot timer --corner $(CROSSED) --samples 0 --out build/crossed
+	signoff sim sweeps/crossed.toml comp bias_op oneshot timer --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

@@ -133,9 +133,10 @@ Second review
      - A starved, slow PRE edge clocks two flops at different times and can set
        MISS on a normal request.
      - medium
-     - PRE is sharpened by a tapered chain of starved inverters ending in an
-       unstarved driver. A regenerative latch, as first planned, stopped ngspice at
-       its flip (``doc/failures.rst``), so the edge comes from gain alone.
+     - A latch on FIRE starts the pulse, and PRE leaves through unstarved buffers.
+       The latch's loop is a stack of long devices that collapses over tens of
+       nanoseconds: a loop of short devices, as first tried, stopped ngspice at its
+       flip (``doc/failures.rst``).
      - Rows ``pre_rise`` and ``pre_fall`` (bench ``oneshot``, PRE loaded by the
        logic's netlist, at every corner, against the 2.5 ns range of the kit's
        Liberty tables). The SDC of the logic's flow is not built yet (``flow``).
@@ -143,14 +144,136 @@ Second review
      - A ballast sized for a nominal 0.50 leaves 10 to 20% of real timers below
        0.35 at typical.
      - medium
-     - Not fixed yet. The ballast is 58 um square, which gives a nominal ratio of
-       0.503 at tt. Growing it for a nominal ratio near 0.59 waits for the dead
-       time at ff_hot to be cut, because ff_hot already sits at 0.715.
+     - Once the dead time was cut (finding 12 below), the ballast grew from 58 to
+       63 um square, for a nominal ratio of 0.581 at tt.
      - Row ``ratio_mismatch_typ`` (bench ``timer``, 20 mismatch samples at tt and
-       25 C, every sample inside 0.35 to 0.65), pending.
+       25 C, every sample inside 0.35 to 0.65) and ``ratio_mismatch_mean``.
    * - 6
      - The ratio rows use the longest period, so a second pulse in every period
        passes them while MISS is set each cycle.
      - medium
      - The timer bench answers REQ as the PMIC would.
      - Rows ``ratio_min`` and ``no_miss`` (bench ``timer``, every corner).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by simulating its own netlists, and the revised
+plan by a reviewer with no part in it (R1 to R4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The target cell's bit line stayed at VPRE for 2 us after the word line fell
+       and R was timed from the word line, so at ff_hot R read 2 us long and the
+       true ratio was 0.81.
+     - high
+     - The bit line falls 0.2 us after the word line, and the extractor times R
+       from the later of the two falls.
+     - ``tests/test_period.py`` (bit line falling after and before the word line);
+       rows ``ratio`` and ``ratio_stretch`` at ff_hot.
+   * - 12
+     - The corner spread of the ratio was dead time: at ff_hot the comparator fired
+       0.95 us past VTH, PRE rose 0.79 us after FIRE and the pulse lasted 3.42 us.
+     - high
+     - A first stage of gain 11 to 14 with a leakage-tracking trip advance, a
+       latch that starts the pulse, a 0.9 us pulse at ff_hot, and SN settled to
+       0.1 mV of VPRE by a 0.5 um switch with PRE_B edges under 1 ns.
+     - Rows ``comp_delay``, ``fire_to_pre``, ``pulse_width``,
+       ``precharge_settled``, ``pre_b_rise``, ``pre_b_fall`` and ``comp_gain``.
+   * - 13
+     - "Timestep too small" is a NaN of the kit's PSP model, which has no Newton
+       limiting; default abstol and chgtol left the design's currents outside the
+       step control, and aid capacitors only moved the stops.
+     - high
+     - abstol 1e-15, chgtol 1e-17, the sparse solver, every aid capacitor removed,
+       rshunt returned on SN, PLATE and the cells' nodes.
+     - Every row's runs; the runs that still stop stand in ``signoff/pending``
+       with a reason that starts with 'tool:'.
+   * - 14
+     - The ff_hot current of 770 nA was half a start-up artefact of the RDY stage,
+       and the one-shot took 219 nA and 2.66 pC a pulse.
+     - medium
+     - RDY's stages switch single devices against unit sinks; the one-shot takes
+       0.21 pC a pulse and 4.6 nA static at ff_hot.
+     - Rows ``bias_startup_charge``, ``pulse_charge``, ``oneshot_static``,
+       ``bias_current_hot``, ``comp_current_hot``; ``current_hot`` (stretch).
+   * - 15
+     - RDY rose near 0.3 V on slow ramps and never fell in a brown-out.
+     - medium
+     - A level detector with hysteresis, a replica of the comparator's first
+       stage with its gates on VTH, and a timer that needs the bias's current.
+     - Rows ``rdy_rise``, ``rdy_fall``, ``rdy_hysteresis``, ``rdy_after_ramp``
+       (10 us, 1 ms and 10 ms ramps), ``rdy_after_settle``, ``brownout_fall``,
+       ``brownout_low``, ``brownout_return``, ``startup_slow``. The brown-out
+       and low-supply decks of the whole timer are not built yet.
+   * - 16
+     - The mismatch mean is 1.36 times a nominal unit's leakage at 25 C, so a
+       nominal 0.52 becomes a mean of 0.386; the review table stated a ballast
+       that the netlist did not have.
+     - medium
+     - Ballast 63 um square (nominal 0.581 at tt); second review, finding 5.
+     - Rows ``ratio_mismatch_typ`` and ``ratio_mismatch_mean``.
+   * - 17
+     - rshunt on the unit MIMs' inner nodes put about 3.9e11 Ohm from PLATE to
+       ground, 13 to 46% of the replica's current at ss_cold.
+     - medium
+     - The unit capacitor is the kit's bare element, so PLATE has no inner nodes,
+       and the decks return rshunt's current on PLATE.
+     - Rows ``plate_drift`` and ``plate_path``. On the extracted core the inner
+       nodes come back (``core`` in ``signoff/pending``).
+   * - 18
+     - The comparator's first-stage gain of about 4 left the trip waiting for the
+       starved second stage (-11.3 mV at ff_hot).
+     - medium
+     - A clamp of eight unit devices against a second stage of three, a fixed 24
+       to 1, for a gain of 11 to 14.
+     - Rows ``comp_gain`` and ``trip_error``; ``trip_error`` on the extracted core
+       in ``signoff/core.toml``.
+   * - 19
+     - The one-shot bench gave pulses_per_fire of -1 at ss_cold.
+     - medium
+     - The bias nodes' 0.3 pF and mirror gates delayed the width source past RDY;
+       the one-shot is starved by NMOS mirrors alone, with no bias capacitors.
+     - Row ``one_pulse``.
+   * - 20
+     - 256 cap_cmim on the floating PLATE drifted numerically and stopped the
+       ss_cold timer.
+     - high
+     - The schematic's unit capacitor is the kit's bare cmim_core element, and
+       every timer run prints the drift of PLATE against SN.
+     - Row ``plate_drift`` on the schematic. The extracted core still drifts
+       (``core`` and ``core:lvs`` in ``signoff/pending``).
+   * - R1
+     - After a brown-out the pulse that RDY starts can set MISS falsely, or a long
+       outage can pass unflagged.
+     - medium
+     - RDY goes to the logic, and its fall sets MISS through a flop of its own.
+       The pulse that RDY starts is an ordinary one.
+     - ``rtl/patleak_ctrl.sv``; the logic bench and the brown-out deck of the
+       whole timer are not built yet (``logic``).
+   * - R2
+     - A falling threshold of 0.85 V leaves RDY high where the comparator no
+       longer works.
+     - medium
+     - The comparator trips within its error down to 0.82 V at every corner, and
+       RDY's falling threshold is at least 0.82 V.
+     - Rows ``comp_low_supply`` and ``rdy_fall``.
+   * - R3
+     - A 'tool:' row with a figure from a rebuilt model could hide a regression.
+     - medium
+     - A 'tool:' row stays unmet; a run that completed once and stops later is a
+       regression of the change that made it stop.
+     - The reasons in ``signoff/pending``.
+   * - R4
+     - The ff_hot current budget did not close.
+     - low
+     - 0.21 pC a pulse and 4.6 nA static in the one-shot.
+     - ``current_hot`` (stretch).

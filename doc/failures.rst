@@ -33,6 +33,29 @@ Start-up and RDY
 - **RDY edge moved the bias.** NB and PB gated devices on fast RDY nodes moved
   IB_COMP by 2.4% at the edge. NB gated devices were taken off switching nodes.
 
+- **Ramp detector on slow ramps.** The first RDY rose once VDD stopped rising, so on
+  a ramp slower than about 3 ms (ff_hot) to 7 ms (ss_cold) it rose near 0.3 V and
+  then followed VDD, and it never fell in a brown-out. RDY now comes from a level
+  detector, a replica of the comparator's first stage with both gates on VTH, with
+  hysteresis, and a timer that completes only on the bias's own current.
+- **Crowbar current of the RDY stage.** An unstarved inverter whose input crawled drew
+  up to 18.6 uA for 100 us at power-up at ff_hot. Every stage now switches one device
+  against a unit sink, and RDY has a weak long pull-up; the start-up charge fell from
+  about 580 pC to 1.5 to 3.3 pC.
+- **NaN at a starved stage's middle node.** A level inverter with its starving device
+  on the rail side stopped with a PSP NaN at ff_hot as its input fell. Stages are now
+  one-sided, with no series middle node.
+- **Latch glitch at power-up.** A latch from RDY to the timer held RDY at VDD from
+  0.25 to 0.55 V of supply at fs_hot. The latch is gone.
+- **Long nfets leak most when hot.** At VGS = 0 a 0.15 um wide nfet leaks 3.7 nA at
+  L 1 um against 0.29 nA at minimum length at ff_hot, and the old RDY stage drew
+  4.7 nA through one. Nfet switches are now minimum length and pfet switches long.
+- **Narrow nfets are no fractional mirror.** A 0.15/18 um nfet carried about 0.56 of a
+  0.5/10 um unit instead of a sixth (the inverse narrow-width effect). Ratios use
+  whole unit devices only.
+- **Slow detector from a big gate node.** A load and its copies at 0.3/40 um (84 um2)
+  took about 200 us to settle at ss_cold. They are 0.15/20 um.
+
 One-shot and comparator
 -----------------------
 
@@ -54,6 +77,50 @@ One-shot and comparator
   from gain alone through three foot-starved inverters. A 0.1 pF capacitor first
   placed on the first of them for the step control came out once abstol and chgtol
   were set to the design's level (see Simulation).
+
+- **One pulse answered by none at ss_cold.** 0.3 pF and about 50 um2 of mirror gates
+  sat on IB and pbias, so pbias took about 100 us to settle at 1.33 nA, the width
+  source was still off at RDY, and the pulse from RDY lasted 98 us and swallowed the
+  bench's first FIRE. The one-shot is now starved by NMOS mirrors of IB alone, with no
+  pbias node and no bias capacitors.
+- **Dead time at ff_hot.** The comparator fired 0.95 us past VTH, PRE rose 0.79 us
+  after FIRE and the pulse lasted 3.42 us, 0.31 of R together. A latch on FIRE now
+  starts the pulse near the nfet threshold, the pulse is 0.9 us at ff_hot, and the
+  comparator's first stage has a gain of 11 to 14 at the trip.
+- **PSP NaN at the pulse's end.** Regenerative loops of short devices snapped within
+  one 40 to 60 ns step, and 3 to 6 of 6 perturbed ss_cold runs stopped. The loop is
+  now a stack of long devices that collapses over tens of nanoseconds; 30 of 30
+  perturbed runs completed.
+- **Latch kick.** A weak keeper switched at its own long gate kicked the latch 0.4 V
+  below VSS at every fall of PRE. The keeper is a short switch in series with an
+  always-on long device.
+- **Static current of long nfet gates.** A long nfet gate held at VDD tunnels about
+  7 nA per um2 at ff_hot. Only short nfet gates sit at VDD.
+- **Switch leakage into SN.** A 2 um switch leaks 0.66 to 0.77 pA into SN at sf_cold
+  through gate-to-drain tunnelling, about 3.4% of the replica. The switch is 0.5 um;
+  its 5.6 to 10.5 kOhm still settles SN to 0.1 mV in the pulse.
+- **Hold-off longer than the period.** The hold-off was sized at least 10 us, but the
+  period at ff_hot is about 10 us with the larger ballast, so the hold-off set the
+  period there (ratio 0.88). The hold-off now runs at a quarter of IB (5 us at ff_hot,
+  21 us at ss_cold), still above the comparator's slowest recovery (2.8 us).
+- **Comparator lag at ff_hot.** Within the offset and current budgets the first stage
+  still lagged the decay by about 10 mV at ff_hot. A feed-forward trip advance, 32
+  copies of the access device leaking like the replica, feeds a quarter of their
+  current into the first stage and trips it early by about the lag (11 mV at ff_hot,
+  nothing at the cold corners).
+- **Long input pair leaks into SN.** A pair 28 um long drew 0.28 pA of gate current at
+  ss_cold, since tunnelling grows about as I times L squared. The pair is 2/10 um.
+- **Gate current read from the simulation aid.** rshunt put 160 of the 185 fA that the
+  comp_ig deck read at ss_cold on INP and on the model's internal gate node. That deck
+  now raises rshunt out of reach.
+- **Mirror output squeezed at ff_hot.** A wide second-stage device held FIRST within
+  0.13 V of VDD and the gain fell to 5. The clamp is a stack of eight unit devices and
+  the second stage three of the same in parallel, a fixed 24 to 1.
+- **Load that costs supply headroom.** A W/L 0.1 load left the pair in triode below
+  0.9 V at fs_hot. The load is W/L 0.4 at the same area.
+- **Bench drivers that stop.** The kit buffer driving RST_N in the one-shot bench
+  stopped 2 of 6 ss_cold runs with the same NaN. The bench drives RDY, RST_N and FIRE
+  through 10 kOhm.
 
 Simulation
 ----------
@@ -85,8 +152,10 @@ Simulation
   timer decks return its current to SN, PLATE and the target cell. With it the
   whole timer runs at typical.
 - **Charge error over a long decay.** The step control weighs SN's error against
-  its whole charge, so steps of R/100 let the period drift by up to 5%. The timer
-  decks take about a thousand steps a period.
+  its whole charge, so with the default chgtol steps of R/100 let the period drift
+  by up to 5%, and the decks took about a thousand steps a period. With chgtol at
+  1e-17 a hundred steps a period give the same tt period as a thousand (863.28
+  against 863.27 us), so the decks are back at about a hundred.
 - **Control-language comparisons.** ``let a = b > c`` in an ngspice control block
   redirects output to a file named ``c``. Comparisons use ``gt``.
 - **Step control blind to the design's charges.** The default abstol (1e-12 A) and
@@ -116,3 +185,38 @@ Simulation
   a whole decay, and the start-up deck ran on for 2 ms after its figure. Every deck
   now stops its transient once its figure exists (``stop when`` on PRE's edges, then
   ``resume``).
+- **Unit MIMs drift again on the extracted core.** Magic extracts each unit as the
+  kit's cap_cmim, so its 55 mOhm series resistor comes back on PLATE's side. With the
+  switch off for 20 ms at ss_cold and no rshunt, PLATE minus SN rose by 131 mV and SN
+  rose by 1.3 mV where it should lose about 14 mV; vntol 1e-12, abstol 1e-18 and trap
+  each left it near that. With rshunt, the 256 inner nodes pull PLATE to about 30 mV
+  at the operating point. The project cannot substitute the element in signoff's
+  runs, because its [spice] include lands after the kit's libraries and ngspice keeps
+  the first cap_cmim it reads. Not fixed yet, so the timer decks still load the
+  schematic core.
+
+Layout
+------
+
+- **Heavy comparator nodes on the first routing.** Long gates drawn lying down and a
+  track for every net put 19 fF on FIRST, 22 fF on MIRROR and 27 fF on FIRE, and at
+  ff_hot FIRE did not rise before the end of the trip deck's ramp. The long gates now
+  stand upright, the load sits above the pair, source rails go straight to the taps
+  on Metal1, and the tracks are 0.2 um wide at a 1 um pitch. The extracted trip
+  error at ff_hot is then -19.1 mV, inside 20 mV with little to spare.
+- **A missing trip read as a trip.** The first core trip deck had no trip in its ramp
+  at ff_hot and timed FIRE's rise during the precharge instead (+87 mV). The run now
+  ends at the precharge, so a missing trip gives no value.
+- **A node that shadows a parameter.** A node named ``vth`` stood for ``v(vth)``
+  instead of ``{vth}`` in the control block and stopped the run with "TSTART is
+  invalid". The pins are named ``vth_pin`` and ``vpre_pin``.
+- **Miller coupling in the comparator's wiring.** With each short gate's contact on an
+  arm past the drain, gate and drain stubs ran 0.55 um apart, and with FIRST's and
+  SECOND's tracks side by side that put 4.6 fF from FIRST to SECOND and 3.3 fF from
+  SECOND to FIRE; the extracted trip error at ff_hot reached -20.5 mV. The arm now
+  sits past the source and the tracks are banded by where their terminals are
+  (-14.6 mV).
+- **Latch-up spacing in the tall nfet row.** Devices 10 to 24 um long reached more
+  than 20 um from the substrate tie under the row (LU.b). Ties run up both ends.
+- **Narrow switch tap.** The 0.5 um switch left its nwell tap without a contact (LU.a).
+  The tap is at least 1 um tall.

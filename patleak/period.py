@@ -150,6 +150,9 @@ def main(argv=None):
     supply = modes.add_parser("supply", help="largest period change against the nominal supply")
     supply.add_argument("nominal")
     supply.add_argument("others", nargs="+")
+    plate = modes.add_parser("plate", help="largest period change against the run with the nominal PLATE path")
+    plate.add_argument("nominal")
+    plate.add_argument("others", nargs="+")
     args = parser.parse_args(argv)
 
     try:
@@ -162,7 +165,7 @@ def main(argv=None):
             result = timer_figures(load(args.raw, ("pre", "wl", "bl", "cell", "sn", "plate", "ivdd", "ivpre")), vpre)
         elif args.mode == "tempco":
             result = tempco_figures(load(args.room, ("pre",)), load(args.hot, ("pre",)))
-        else:
+        else:  # supply and plate compare runs of one deck in the same way
             result = supply_figures(load(args.nominal, ("pre",)), *(load(raw, ("pre",)) for raw in args.others))
     except (OSError, rawfile.RawFileError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -201,3 +201,12 @@ def test_ascii_raw(tmp_path):
     path.write_text("\n".join(lines[:-50]) + "\n")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
+
+
+@pytest.mark.parametrize("low, high", [(0.996e-3, 1.003e-3), (1.003e-3, 0.996e-3)])
+def test_plate_path_prints_the_larger_change(tmp_path, capsys, low, high):
+    paths = [str(write(tmp_path, timer_vectors([value] * 3), f"plate{index}.raw"))
+             for index, value in enumerate((1e-3, low, high))]
+    assert period.main(["plate"] + paths) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["period_change_pct"]) == pytest.approx(0.4, rel=0.05)

@@ -62,75 +62,91 @@ Interface rules:
 
 ## Results
 
-Every figure below is from the schematic (transistor-level blocks, estimated wire
-loads, the logic mapped to kit cells). Each is printed by the bench named in the
-first column, run through signoff at that corner, as `signoff run
-signoff/patleak.toml` runs it in CI. The core is not drawn yet, so there is no
-extracted view, and the real-number model is not built, so there is no model view.
-"stops" means that ngspice ended the run with "timestep too small" (a NaN in the
-kit's PSP model), so the run gave no figure; `signoff/pending` holds each such row.
+Every figure below comes from a whole `signoff run signoff/patleak.toml` of this
+design made before it landed, except the start-up figures, which come from
+`signoff sim signoff/patleak.toml startup` after that deck's edges were mended; the
+CI run of the same files prints the same figures. All are from the schematic:
+transistor-level blocks, estimated wire loads and the logic mapped to kit cells. The core is drawn (`layout/patleak_core.py`, see below), but the
+timer decks do not load its extracted netlist yet, so there is no extracted column
+for the timer. The real-number model is not built, so there is no model column.
+"stops" means that ngspice ended the run with "timestep too small" (a NaN of the
+kit's PSP model), so the run gave no figure; `signoff/pending` holds every such
+row with its reason.
 
 | Row (bench) | Limit | tt | ff_hot | fs_hot | sf_cold | ss_cold | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| function (timer, cycles) | at least 3 | 4 | 4 | 4 | 4 | stops | |
-| ratio (timer) | 0.25 to 0.8 | 0.503 | 0.715 | 0.601 | 0.494 | stops | |
-| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.503 | | | | | row ratio_mismatch_typ, 25 C: 17 of 20 samples ran, 0.343 to 0.414, mean 0.369, samples 3 and 10 below 0.35, 3 stop |
-| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 4.2% over 20 samples at 70 C (0.407 to 0.475, mean 0.438) |
-| tempco (tempco) | at least 8 | 9.26 | | | | | |
-| supply (supply) | at most 15% | 0.073% | | | | | |
-| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.30 / 1.26 ms | 0.23 / 1.18 ms | 0.29 / 1.23 ms | 0.34 / 1.30 ms | 0.43 / 1.38 ms | |
-| current (timer) | at most 80 nA at tt | 41.3 nA | | | | | |
-| current_hot (timer, stretch) | at most 150 nA | | 2733 nA | | | | |
-| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.503 | 0.715 | 0.601 | 0.494 | stops | |
+| function (timer, cycles) | at least 3 | 3 | 3 | 3 | stops | stops | |
+| ratio (timer) | 0.25 to 0.8 | 0.581 | 0.624 | 0.614 | stops | stops | |
+| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.581 | | | | | ratio_mismatch_typ, 25 C: 18 of 20 samples cycle, 0.380 to 0.472, mean 0.433; sample 5 never starts (RDY stays low), sample 17 stops |
+| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 17 of 20 samples at 70 C ran, 0.413 to 0.508, mean 0.474, 5.5%; 3 stop |
+| tempco (tempco) | at least 8 | 9.95 | | | | | |
+| supply (supply) | at most 15% | 0.14% | | | | | |
+| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.25 / 0.72 ms | 0.15 / 0.49 ms | 0.18 / 1.04 ms | 0.31 / 0.49 ms | 0.35 / 1.07 ms | |
+| current (timer) | at most 80 nA at tt | 30.6 nA | | | | | |
+| current_hot (timer, stretch) | at most 150 nA | | 185 nA | | | | |
+| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.581 | 0.624 | 0.614 | stops | stops | |
 
-The timer decks stop at the fifth rising PRE after the power-up pulse, so "cycles"
-is at most 4. Other figures of the same runs:
+The timer decks stop at the fourth rising PRE after the power-up pulse, so "cycles"
+is at most 3. Other figures, from the same run:
 
 | Figure (bench) | tt | ff_hot | fs_hot | sf_cold | ss_cold |
 |---|---|---|---|---|---|
-| period (timer) | 863 us | 13.2 us | 34.3 us | 23.4 ms | stops |
-| target-cell retention R (timer) | 1716 us | 18.4 us | 57.0 us | 47.3 ms | stops |
-| shortest period over R (timer) | 0.503 | 0.713 | 0.601 | 0.494 | stops |
-| VPRE current, the replica's leakage (timer) | 0.61 nA | 57 nA | 19 nA | 0.021 nA | stops |
-| VDD current over the periods run (timer) | 41.3 nA | 2733 nA | 119 nA | 33.4 nA | stops |
-| repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | stops / 4 | 4 / 4 | 4 / 4 |
-| comparator trip error at the corner's slope (comp) | +0.19 mV | -9.4 mV | -6.9 mV | +1.5 mV | -0.4 mV |
-| PRE rise / fall at the logic's clock pins (oneshot) | 0.19 / 0.19 ns | 0.14 / 0.16 ns | 0.25 / 0.23 ns | 0.14 / 0.17 ns | 0.27 / 0.29 ns |
-| precharge pulse (oneshot) | 6.3 us | 3.3 us | 4.0 us | 5.9 us | see below |
+| period (timer) | 996 us | 10.27 us | 33.8 us | stops | stops |
+| target-cell retention R (timer) | 1714 us | 16.45 us | 55.0 us | stops | stops |
+| VPRE current, the replica's leakage (timer) | 0.61 nA | 57 nA | 19 nA | stops | stops |
+| PLATE minus SN, change over the periods (timer) | 0.07 mV | 0.001 mV | 0.002 mV | stops | stops |
+| repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | none / 4 | 4 / 4 | none / stops |
+| trip error at the corner's slope (comp) | +1.0 mV | +0.5 mV | +0.4 mV | +1.7 mV | +2.2 mV |
+| FIRE after INP crosses INM (comp) | -10 us | -0.05 us | -0.13 us | -494 us | -3185 us |
+| first-stage gain at the trip (comp_gain) | 13.6 | 11.6 | 13.5 | 12.6 | 10.7 |
+| trip error at VDD 0.82 V (comp_vmin) | -3.6 mV | -2.8 mV | -17.3 mV | +0.8 mV | +1.4 mV |
+| precharge pulse (oneshot) | 2.37 us | 0.88 us | 1.81 us | 2.44 us | 4.85 us |
+| SN against VPRE at the pulse's end (oneshot) | -0.06 mV | +0.10 mV | -0.02 mV | -0.07 mV | -0.06 mV |
+| charge a pulse, with PRE_B, the switch and the logic (oneshot) | 0.18 pC | 0.19 pC | 0.16 pC | 0.20 pC | 0.16 pC |
+| hold-off (oneshot) | 12.3 us | 5.0 us | 9.1 us | 13.1 us | 21.0 us |
+| PRE rise / fall at the logic's clock pins (oneshot) | 0.73 / 0.43 ns | 0.53 / 0.35 ns | 1.01 / 0.52 ns | 0.55 / 0.38 ns | 1.12 / 0.65 ns |
+| RDY rises / falls at VDD (bias_level) | 0.95 / 0.89 V | 0.92 / 0.87 V | 1.02 / 0.96 V | 0.88 / 0.83 V | 0.98 / 0.92 V |
+| bias supply current with RDY (bias) | 18.6 nA | 37.1 nA | 24.9 nA | 16.3 nA | 12.2 nA |
 | IB_COMP mirror error (bias_op) | 0.43% | 0.65% | 0.41% | 0.47% | 0.30% |
 
-Known limits of this first cut:
+A negative comparator delay is an early trip: the trip advance leads the decay by a
+little at the fast corners, and at the cold corners a sub-millivolt offset over a
+slope of under a microvolt a microsecond reads as milliseconds.
 
-- ngspice still stops now and then with "timestep too small". ngspice's debug
-  output shows NaN node voltages at the stop, which comes from one runaway Newton
-  iterate in the kit's PSP model (it has no limiting). Which run stops depends on
-  the path, not on the maximum step. Every stop of a timer deck so far came exactly
-  1 us after a falling PRE, where the testbench's answer on ACK reaches the logic's
-  ACK flop: the ss_cold timer and 3 of the 20 mismatch samples at 25 C stop this
-  way. The storm deck with VTH high stops at fs_hot, 0.296 ms into its pulse train.
-  Both the ss_cold timer and that storm run went through before ACK got its 20 fF
-  wire load. The load was kept because without it a 70 C mismatch sample stopped at
-  the same kind of edge, so these two stops are a regression of that change, still
-  to be mended.
-- At ff_hot and fs_hot the four periods that the timer runs lie inside the RDY
-  stage's start-up current (several microamps for about 80 us around RDY's rise at
-  ff_hot), so the VDD current there is not a settled figure.
-- At ff_hot the ratio is 0.715, above the 0.7 of the stretch row: the comparator's
-  delay, the way from FIRE to PRE and the 3.3 us pulse are dead time.
-- The nominal ratio at tt is 0.503. With mismatch the mean at 25 C is 0.369 over
-  17 samples, and two samples fall below 0.35. The ballast is not yet re-centred.
-- At ss_cold the one-shot bench's first normal FIRE (at 200 us) falls inside the
-  first pulse from RDY, which lasts 98 us there, so the bench reads no pulse for it
-  (pulses_per_fire of -1).
-- Of the two planted faults, the precharge switch's gate on PRE is caught by
-  function_tt (no cycle after the power-up pulse). The array written with m=256 is
-  not caught: the kit scales the mismatch draw by the whole area of the 256
-  devices, so that array spreads about as little as the real one (4.9% against
-  4.2%) and only its mean ratio moves (0.541 against 0.438 at 70 C).
+The drawn core (`signoff run signoff/core.toml`, extracted layout): 132.5 by 95.4 um
+(12,643 um2), DRC clean in the kit's deck, trip error +0.2 mV at tt, -14.6 mV at
+ff_hot, -8.1 mV at fs_hot, +1.6 mV at sf_cold and +2.1 mV at ss_cold (limit 20 mV).
+LVS stays open (see below). The plot is `doc/patleak_core.png`.
+
+Known limits of this state:
+
+- Runs still stop with "timestep too small", a NaN of the kit's PSP model (it has
+  no Newton limiting); which run stops depends on the path. Two places recur: 1 us
+  after a falling PRE, where the testbench's answer on ACK reaches the logic's ACK
+  flop (3 of the 20 samples at 70 C, sample 17 at 25 C, the ss_cold storm deck),
+  and the comparator's trip at the cold corners, where SN is 2 to 3 mV above VTH
+  (the sf_cold and ss_cold timers and the PLATE-path deck). The sf_cold timer ran
+  through with a hold-off three times longer, which set the period at ff_hot, so its
+  stop is a regression of the shorter hold-off, not yet mended.
+- RDY's thresholds follow VTH, since its detector is a replica of the comparator's
+  first stage. With VTH at 0.85 V (above VPRE, a fault) and VDD at 1.08 V RDY never
+  rises, so PRE stays high and no refresh is asked for, where the one-shot should
+  storm (storm_vth at fs_hot and ss_cold). Under mismatch one sample of 20 at tt
+  never raises RDY at 1.2 V. Both are failures of the new detector, not yet mended.
+- At ff_hot the current is 185 nA, above the 150 nA stretch row.
+- The core's LVS refuses the schematic's bare unit capacitors and estimated wire
+  loads as ideal elements; the extracted netlist brings back the kit's cap_cmim, on
+  which PLATE drifts (`doc/failures.rst`).
+- The array written with m=256 (a planted fault) is not caught, and the drawn core's
+  LVS would not catch it either, since the kit's netgen set-up merges parallel
+  devices.
 - The testbenches add three simulation aids, each stated in its deck: 1e12 Ohm from
   PLATE to SN, rshunt of 1e13 Ohm on every node with its current returned to SN,
   PLATE, the target cell and the run-length monitor, and breakpoints through the
   supply ramp and start-up.
+
+Crossed corners (slow transistors at 1.32 V, fast ones at 1.08 V, passives at the
+opposite extreme) are in `doc/corners.rst`.
 
 ## Tools
 
@@ -142,6 +158,9 @@ The project needs, on PATH or in the environment:
 - ngspice 45, with the kit's PSP models compiled for it (OSDI).
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Yosys with `read_slang` built in, to map the logic to kit cells.
+- KLayout's Python module (`$PYTHON_EXE`, or `python3` where it has the module) and
+  the kit's PCells, to draw the core; signoff brings Magic and netgen for its LVS
+  and extraction.
 - Python 3 with numpy and pytest (`requirements.txt`), and GNU make.
 
 ## Commands
@@ -149,7 +168,9 @@ The project needs, on PATH or in the environment:
     make timer     # the timer at typical: period, retention and their ratio
     make test      # pytest, then signoff run on every configuration in signoff/
 
-Both install the Python packages and build the logic netlist first. `.ci/run`
+Both install the Python packages and build the logic netlist and the core's layout
+first. `make crossed` runs the crossed corners of `doc/corners.rst` (outside CI),
+and `make doc/patleak_core.png` redraws the layout plot. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
 The last whole run of `.ci/run` on a clean clone took 3944 s on 8 cores (spec 3067 s,
 faults 873 s) and 454 minutes of CPU (the user time of `time bash .ci/run`), and
@@ -166,6 +187,8 @@ two hours.
 | `rtl/` | `patleak_ctrl.sv`, mapped by Yosys to kit cells and written for ngspice by `scripts/gate_netlist.py` |
 | `bench/` | ngspice testbenches, one measurement a deck; `timer_fixture.spice` holds what the timer decks share |
 | `patleak/` | the period extractor, product code read by the timer benches' post step |
-| `signoff/` | the sign-off configuration, the locked limits and corners, and `pending` |
-| `doc/` | the design review table and the design failures |
+| `layout/` | `patleak_core.py`, the klayout.db script that draws the core with the kit's PCells, reading its sizes from the netlists |
+| `signoff/` | the sign-off configurations (`patleak.toml` for the whole timer, `core.toml` for the drawn core), the locked limits and corners, and `pending` |
+| `sweeps/` | the crossed-corner configuration, run by `make crossed` outside CI |
+| `doc/` | the design review table, the design failures, the crossed corners and the layout plot |
 | `tests/` | pytest tests of the extractor, and the planted faults |
