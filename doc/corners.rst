@@ -138,16 +138,16 @@ transistors.
      - 0.55 / 0.38
      - 1.01 / 0.52
 
-Every block works at every crossing. Two figures leave a project row's limit:
+Every block works at every crossing. One figure leaves a project row's limit: the
+pulse lasts 1.15 us at ff_hot_low, beyond the 1 us that row ``pulse_width`` holds at
+ff_hot. At 1.08 V the fast corner's period is longer than at 1.32 V, so the pulse's
+share of it stays about the same. It stands in ``signoff/pending`` under the key
+``crossed``. The slowest recovery, 3.27 us at ss_cold_rc_best, equals the locked
+ss_cold corner's and sits inside the 3.5 us of row ``comp_recovery`` and far inside
+that crossing's 18.9 us hold-off.
 
-- The comparator recovers in 3.27 us at ss_cold_rc_best, beyond the 3 us of row
-  ``comp_recovery``. The one-shot's hold-off at the same crossing is 18.9 us, so a
-  repeated pulse still waits for FIRE to fall.
-- The pulse lasts 1.15 us at ff_hot_low, beyond the 1 us that row ``pulse_width``
-  holds at ff_hot. At 1.08 V the fast corner's period is longer than at 1.32 V, so
-  the pulse's share of it stays about the same.
-
-Both stand in ``signoff/pending`` under the key ``crossed``.
+The whole timer was not run at the crossings in this round; ``make crossed`` runs it
+beside the block benches.
 
 The bias's RDY thresholds were also taken at ss_cold with 1.32 V and ff_hot with
 1.08 V during its design (RDY 0.12 and -0.03 ms after a 1 ms ramp's end, mirror

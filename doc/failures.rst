@@ -102,7 +102,7 @@ One-shot and comparator
 - **Hold-off longer than the period.** The hold-off was sized at least 10 us, but the
   period at ff_hot is about 10 us with the larger ballast, so the hold-off set the
   period there (ratio 0.88). The hold-off now runs at a quarter of IB (5 us at ff_hot,
-  21 us at ss_cold), still above the comparator's slowest recovery (2.8 us).
+  21 us at ss_cold), still above the comparator's slowest recovery (3.3 us at ss_cold).
 - **Comparator lag at ff_hot.** Within the offset and current budgets the first stage
   still lagged the decay by about 10 mV at ff_hot. A feed-forward trip advance, 32
   copies of the access device leaking like the replica, feeds a quarter of their
