@@ -202,7 +202,7 @@ plan by a reviewer with no part in it (R1 to R4).
        and the one-shot took 219 nA and 2.66 pC a pulse.
      - medium
      - RDY's stages switch single devices against unit sinks; the one-shot takes
-       0.21 pC a pulse and 4.6 nA static at ff_hot.
+       0.19 pC a pulse and 4.6 nA static at ff_hot.
      - Rows ``bias_startup_charge``, ``pulse_charge``, ``oneshot_static``,
        ``bias_current_hot``, ``comp_current_hot``; ``current_hot`` (stretch).
    * - 15
@@ -275,5 +275,5 @@ plan by a reviewer with no part in it (R1 to R4).
    * - R4
      - The ff_hot current budget did not close.
      - low
-     - 0.21 pC a pulse and 4.6 nA static in the one-shot.
+     - 0.19 pC a pulse and 4.6 nA static in the one-shot at ff_hot.
      - ``current_hot`` (stretch).

@@ -172,12 +172,12 @@ Both install the Python packages and build the logic netlist and the core's layo
 first. `make crossed` runs the crossed corners of `doc/corners.rst` (outside CI),
 and `make doc/patleak_core.png` redraws the layout plot. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
-The last whole run of `.ci/run` on a clean clone took 3944 s on 8 cores (spec 3067 s,
-faults 873 s) and 454 minutes of CPU (the user time of `time bash .ci/run`), and
-ended in `SIGNOFF OPEN`: everything that fails stands in `signoff/pending`. The 40
-mismatch samples and the 20 samples of the planted m=256 array take most of it, at
-about 7 minutes a run. On a machine with 2 cores the same run would not finish in
-two hours.
+The last whole run of `.ci/run` on a clean clone took 2001 s on 8 cores (core
+configuration about 6 minutes, spec of the timer 1251 s, faults 407 s) and 198
+minutes of CPU (the user time of `time bash .ci/run`), and ended in `SIGNOFF OPEN`
+for both configurations: everything that fails stands in `signoff/pending`. The 40
+mismatch samples take most of it, at about 2.5 minutes a run; on a machine with 2
+cores the same run would take about 100 minutes.
 
 ## Layout of the repository
 
