@@ -14,7 +14,8 @@ RSTEPS ramp_steps 0 1k
 BIB supply ib I = v(supply)/{vdd} * (temper > 50 ? (vdd > 1.2 ? 9n : 6.4n) : (temper < 10 ? (vdd > 1.2 ? 4.3n : 3n) : 5n))
 
 * SN decay slope in V/s, picked the same way
-* (tt 0.096 mV/us, ss_cold 0.68 uV/us, sf_cold 3.5 uV/us, fs_hot 3 mV/us, ff_hot 10 mV/us, with the 63 um ballast)
+* (tt 0.096 mV/us, ss_cold 0.68 uV/us, sf_cold 3.5 uV/us, fs_hot 3 mV/us, ff_hot 10 mV/us): the 58 um
+* ballast's slopes scaled by its capacitance to 63 um, checked against timer runs at tt and sf_cold
 BSLOPE slope 0 V = temper > 50 ? (vdd > 1.2 ? 10e3 : 3e3) : (temper < 10 ? (vdd > 1.2 ? 3.5 : 0.68) : 96)
 RSLOPE slope 0 1k
 

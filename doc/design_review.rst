@@ -195,8 +195,9 @@ plan by a reviewer with no part in it (R1 to R4).
      - high
      - abstol 1e-15, chgtol 1e-17, the sparse solver, every aid capacitor removed,
        rshunt returned on SN, PLATE and the cells' nodes.
-     - Every row's runs; the runs that still stop stand in ``signoff/pending``
-       with a reason that starts with 'tool:'.
+     - Every row's runs. Runs that still stop stand in ``signoff/pending``: as
+       regressions where the same deck ran through in an earlier state, with
+       'tool:' only where it never did.
    * - 14
      - The ff_hot current of 770 nA was half a start-up artefact of the RDY stage,
        and the one-shot took 219 nA and 2.66 pC a pulse.

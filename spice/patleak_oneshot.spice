@@ -53,8 +53,11 @@ CW_PREB PRE_B VSS 2f $ estimated wire load
 * PULSE TIMER
 * Held at VDD between pulses and while RDY is low, and discharged by half IB through the
 * pulse. The end detector and the stacked pull-down it drives collapse the timer over
-* some tens of nanoseconds. A faster loop of short devices snapped within one time step,
-* and ngspice then stopped with a NaN in the kit's PSP model in half the ss_cold runs.
+* some tens of nanoseconds.
+* Warning: the collapse is slowed for the simulator, not for the circuit. A loop of short
+* devices snaps within one time step, and with the tolerances of signoff/patleak.toml
+* 3 to 6 of 6 perturbed ss_cold runs still stopped on a NaN of the kit's PSP model, where
+* this one ran 30 of 30. Take it back to short devices once the model stops doing that.
 XPWIDTHPRE width PRE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPWIDTHRDY width RDY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNWIDTHON width PRE width_1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -74,8 +77,8 @@ XNENDRDY pulse_end rdy_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=
 CW_PULSE_END pulse_end VSS 1f $ estimated wire load
 
 * HOLD-OFF TIMER
-* Charged through the pulse, then emptied by a quarter of IB, so the hold-off (about 4 us at
-* ff_hot, 20 us at ss_cold) outlasts the comparator's recovery and stays well inside the
+* Charged through the pulse, then emptied by a quarter of IB, so the hold-off (about 5 us at
+* ff_hot, 21 us at ss_cold) outlasts the comparator's recovery and stays well inside the
 * shortest period (about 12 us at ff_hot). The pull-down that READY
 * adds is a pair of short devices, since one long nfet leaks as much as the timer's sink
 * when hot.

@@ -125,9 +125,11 @@ Known limits of this state:
   after a falling PRE, where the testbench's answer on ACK reaches the logic's ACK
   flop (3 of the 20 samples at 70 C, sample 17 at 25 C, the ss_cold storm deck),
   and the comparator's trip at the cold corners, where SN is 2 to 3 mV above VTH
-  (the sf_cold and ss_cold timers and the PLATE-path deck). The sf_cold timer ran
-  through with a hold-off three times longer, which set the period at ff_hot, so its
-  stop is a regression of the shorter hold-off, not yet mended.
+  (the sf_cold and ss_cold timers and the PLATE-path deck). Every one of these runs
+  except the PLATE-path deck ran through in an earlier state (the sf_cold timer with
+  a hold-off three times longer, which set the period at ff_hot; the 70 C samples,
+  sample 17 and the ss_cold storm deck at the last landing), so they stand as
+  regressions of this state's blocks, not yet mended.
 - RDY's thresholds follow VTH, since its detector is a replica of the comparator's
   first stage. With VTH at 0.85 V (above VPRE, a fault) and VDD at 1.08 V RDY never
   rises, so PRE stays high and no refresh is asked for, where the one-shot should
