@@ -174,12 +174,13 @@ Both install the Python packages and build the logic netlist and the core's layo
 first. `make crossed` runs the crossed corners of `doc/corners.rst` (outside CI),
 and `make doc/patleak_core.png` redraws the layout plot. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
-The last whole run of `.ci/run` on a clean clone took 2001 s on 8 cores (core
-configuration about 6 minutes, spec of the timer 1251 s, faults 407 s) and 198
-minutes of CPU (the user time of `time bash .ci/run`), and ended in `SIGNOFF OPEN`
-for both configurations: everything that fails stands in `signoff/pending`. The 40
-mismatch samples take most of it, at about 2.5 minutes a run; on a machine with 2
-cores the same run would take about 100 minutes.
+The last whole run of `.ci/run` on a clean clone took 2122 s on 8 cores (core
+configuration about 7 minutes, spec of the timer 1328 s, faults 407 s) and 208
+minutes of CPU (the user time of `time bash .ci/run`), over the 200 minutes aimed
+at; the run before it, of the same netlists, took 2001 s and 198 minutes. Both ended
+in `SIGNOFF OPEN` for both configurations: everything that fails stands in
+`signoff/pending`. The 40 mismatch samples take most of it, at about 2.5 minutes a
+run; on a machine with 2 cores the same run would take about 105 minutes.
 
 ## Layout of the repository
 
