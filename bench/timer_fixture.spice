@@ -8,8 +8,11 @@
 .include bench/target_cell.spice
 
 * SUPPLY
-* ramp from 0 V through the pin impedance
-VDDS vdd_src 0 pwl(0 0 {tramp} {vdd})
+* Ramp from 0 V through the pin impedance. The supply events of the brown-out and hold
+* decks move tdip into their run; elsewhere it lies far beyond every run's end.
+.param tdip=1e3 vdip=0.6 tdipedge=1u tdiplength=50u
+VDDS vdd_src 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+tdipedge} {vdip}
++ {tdip+tdipedge+tdiplength} {vdip} {tdip+2*tdipedge+tdiplength} {vdd})
 VIDD vdd_src vdd_meas 0
 RVDD vdd_meas vdd 10
 CVDD vdd 0 1n
