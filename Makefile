@@ -67,14 +67,14 @@ signoff: setup rtl layout
 
 # MAIN JOB
 # the timer at typical: period, retention and their ratio
-timer: setup rtl
+timer: setup rtl layout
 	signoff sim signoff/patleak.toml timer --corner tt --samples 0
 
 # CROSSED CORNERS
 # each block's shortest bench at the crossings of sweeps/crossed.toml, outside CI
 CROSSED := ss_cold_high,ff_hot_low,ss_cold_rc_best,ff_hot_rc_worst,sf_cold_rc_best,sf_cold_rc_worst,fs_hot_rc_best,fs_hot_rc_worst
-crossed: setup rtl
-	signoff sim sweeps/crossed.toml comp bias_op oneshot timer --corner $(CROSSED) --samples 0 --out build/crossed
+crossed: setup rtl layout
+	signoff sim sweeps/crossed.toml comp bias_op oneshot oneshot_slow bias_level timer --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

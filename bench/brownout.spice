@@ -1,5 +1,5 @@
 patleak brown-out in the middle of a decay
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * FORCE
@@ -35,6 +35,10 @@ set run_max = $&tmax
 set run_mid = $&mid
 alterparam tdip = $run_dip
 reset
+* the PLATE resistors of timer_fixture.spice again, since reset undoes alter
+foreach unit $plate_units
+  alter @r.xdut.xcore.{$unit}.r1[resistance] = 1k
+end
 save xdut.pre xdut.rdy miss vdd
 stop when time > $run_restored
 tran $run_step $run_stop 0 $run_max

@@ -4,10 +4,6 @@ patleak_comp trip point, recovery and supply current on the corner's own decay s
 VVDD supply_source 0 pwl(0 0 10u {vdd})
 RVDD supply_source supply 10
 CVDD supply 0 1n
-* Breakpoints every 50 ns through the ramp, as in the timer decks. A single step across the
-* power-up of the supply stops ngspice with "timestep too small".
-VSTEPS ramp_steps 0 pulse(0 1n 0 12.5n 12.5n 0 50n 220)
-RSTEPS ramp_steps 0 1k
 
 * Stands in for patleak_bias. It scales as T/R(rhigh) per corner (tt 5 nA, ss_cold 3,
 * sf_cold 4.3, fs_hot 6.4, ff_hot 9), told apart by temperature and supply, and is drawn from

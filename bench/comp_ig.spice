@@ -4,9 +4,6 @@ patleak_comp gate current drawn from INP at VPRE and at VTH
 VVDD supply_source 0 pwl(0 0 10u {vdd})
 RVDD supply_source supply 10
 CVDD supply 0 1n
-* breakpoints every 50 ns through the ramp, as in the timer decks
-VSTEPS ramp_steps 0 pulse(0 1n 0 12.5n 12.5n 0 50n 220)
-RSTEPS ramp_steps 0 1k
 
 * stands in for patleak_bias, with the corner values of bench/comp.spice
 BIB supply ib I = v(supply)/{vdd} * (temper > 50 ? (vdd > 1.2 ? 9n : 6.4n) : (temper < 10 ? (vdd > 1.2 ? 4.3n : 3n) : 5n))

@@ -9,9 +9,6 @@ patleak_comp trip point at a reduced supply on the corner's own decay slope
 VVDD supply_source 0 pwl(0 0 10u {vlow})
 RVDD supply_source supply 10
 CVDD supply 0 1n
-* breakpoints every 50 ns through the ramp, as in bench/comp.spice
-VSTEPS ramp_steps 0 pulse(0 1n 0 12.5n 12.5n 0 50n 220)
-RSTEPS ramp_steps 0 1k
 
 * stands in for patleak_bias, with the corner values of bench/comp.spice
 VBIAS bias_supply 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,5 @@
 patleak timer period with VDD held just above RDY's falling threshold
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12 vhold=1
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13 vhold=1
 .include bench/timer_fixture.spice
 
 * FORCE
@@ -29,6 +29,10 @@ foreach pick 1 2
     alterparam tdip = $run_settle
   end
   reset
+  * the PLATE resistors of timer_fixture.spice again, since reset undoes alter
+  foreach unit $plate_units
+    alter @r.xdut.xcore.{$unit}.r1[resistance] = 1k
+  end
   op
   let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
   let tstop = 0.5m + 8 * retention_estimate

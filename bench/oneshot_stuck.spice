@@ -5,9 +5,6 @@ patleak one-shot hold-off with FIRE stuck high
 VSUPPLY supply 0 pwl(0 0 {tramp} {vdd})
 RSUPPLY supply vdd 10
 CSUPPLY vdd 0 1n
-* breakpoints through the ramp, as in the timer fixture
-VSTEPS ramp_steps 0 pulse(0 1n 0 {tramp/800} {tramp/800} 0 {tramp/200} 220)
-RSTEPS ramp_steps 0 1k
 VMEAS vdd dut_vdd 0
 
 * stands in for patleak_bias: IB_OS of each corner, switched on after the ramp

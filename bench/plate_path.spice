@@ -1,33 +1,45 @@
 patleak timer period against the simulation aid on PLATE
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE
-* PLATE's only DC path is the 1e12 Ohm aid to SN. One run with it, one at a tenth and
+* PLATE's only DC path is the 1e13 Ohm aid to SN. One run with it, one at a tenth and
 * one at ten times, each stopped at the third rising PRE after the power-up pulse; the
 * period extractor compares the longest period of each with the first run's.
 .csparam vsupply={vdd}
 .control
 set names = ( nominal low high )
-set paths = ( 1e12 1e11 1e13 )
+set paths = ( 1e13 1e12 1e14 )
 foreach pick 1 2 3
   set path = $paths[$pick]
   alterparam rplate=$path
   reset
+  * the PLATE resistors of timer_fixture.spice again, since reset undoes alter
+  foreach unit $plate_units
+    alter @r.xdut.xcore.{$unit}.r1[resistance] = 1k
+  end
   op
   let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
   let tstop = 0.5m + 8 * retention_estimate
   let tmax = retention_estimate / 200
+  * a tenth at the cold corners, as in timer.spice
+  if tmax gt 50u
+    let tmax = retention_estimate / 2000
+  end
   if tmax lt 0.5u
     let tmax = 0.5u
   end
   let tstep = tmax / 10
   let mid = vsupply / 2
+  * the period extractor takes edges at half of PRE's own swing, which can sit above
+  * half of the supply, so a run stops once PRE is nearly up
+  let high = 0.9 * vsupply
   let last = 0.9999 * tstop
   set run_mid = $&mid
+  set run_high = $&high
   set run_last = $&last
   save xdut.pre
-  stop when v(xdut.pre) > $run_mid
+  stop when v(xdut.pre) > $run_high
   tran $&tstep $&tstop 0 $&tmax
   set rises = 0
   while $rises lt 3
@@ -41,7 +53,7 @@ foreach pick 1 2 3
       break
     end
     delete all
-    stop when v(xdut.pre) > $run_mid
+    stop when v(xdut.pre) > $run_high
     resume
     let next = $rises + 1
     set rises = $&next

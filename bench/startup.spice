@@ -1,5 +1,5 @@
 patleak start-up after a supply ramp
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE
@@ -24,6 +24,10 @@ set run_last = $&last
 foreach early 0 1
   alterparam vpre_early=$early
   reset
+  * the PLATE resistors of timer_fixture.spice again, since reset undoes alter
+  foreach unit $plate_units
+    alter @r.xdut.xcore.{$unit}.r1[resistance] = 1k
+  end
   save xdut.pre xdut.rdy vdd
   * RDY can rise while VDD is still low, and the timer then cycles through the rest of
   * a slow ramp, so the run stops at RDY's first rise, not at half of the full supply

@@ -1,5 +1,5 @@
 patleak refresh storm with VPRE lost
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin=0 vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin=0 vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE

@@ -1,5 +1,5 @@
 patleak refresh storm with VTH above VPRE
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin=0.85 rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin=0.85 rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE

@@ -1,5 +1,5 @@
 patleak timer period over the supply range
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE
@@ -14,6 +14,10 @@ foreach pick 1 2 3
   set supply = $supplies[$pick]
   alterparam vdd=$supply
   reset
+  * the PLATE resistors of timer_fixture.spice again, since reset undoes alter
+  foreach unit $plate_units
+    alter @r.xdut.xcore.{$unit}.r1[resistance] = 1k
+  end
   op
   let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
   let tstop = 0.5m + 8 * retention_estimate
@@ -23,11 +27,15 @@ foreach pick 1 2 3
   end
   let tstep = tmax / 10
   let mid = $supply / 2
+  * the period extractor takes edges at half of PRE's own swing, which can sit above
+  * half of the supply, so a run stops once PRE is nearly up
+  let high = 0.9 * $supply
   let last = 0.9999 * tstop
   set run_mid = $&mid
+  set run_high = $&high
   set run_last = $&last
   save xdut.pre
-  stop when v(xdut.pre) > $run_mid
+  stop when v(xdut.pre) > $run_high
   tran $&tstep $&tstop 0 $&tmax
   set rises = 0
   while $rises lt 3
@@ -41,7 +49,7 @@ foreach pick 1 2 3
       break
     end
     delete all
-    stop when v(xdut.pre) > $run_mid
+    stop when v(xdut.pre) > $run_high
     resume
     let next = $rises + 1
     set rises = $&next

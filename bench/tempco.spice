@@ -1,5 +1,5 @@
 patleak timer period at 25 C and at 70 C
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE
@@ -21,11 +21,15 @@ foreach pick 1 2
   end
   let tstep = tmax / 10
   let mid = vsupply / 2
+  * the period extractor takes edges at half of PRE's own swing, which can sit above
+  * half of the supply, so a run stops once PRE is nearly up
+  let high = 0.9 * vsupply
   let last = 0.9999 * tstop
   set run_mid = $&mid
+  set run_high = $&high
   set run_last = $&last
   save xdut.pre
-  stop when v(xdut.pre) > $run_mid
+  stop when v(xdut.pre) > $run_high
   tran $&tstep $&tstop 0 $&tmax
   set rises = 0
   while $rises lt 3
@@ -39,7 +43,7 @@ foreach pick 1 2
       break
     end
     delete all
-    stop when v(xdut.pre) > $run_mid
+    stop when v(xdut.pre) > $run_high
     resume
     let next = $rises + 1
     set rises = $&next

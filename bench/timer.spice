@@ -1,5 +1,5 @@
 patleak timer period, retention and supply current
-.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e12
+.param tramp=10u twrite=40u vpre_early=0 vpre_pin={vpre} vth_pin={vth} rplate=1e13
 .include bench/timer_fixture.spice
 
 * MEASURE
@@ -12,17 +12,26 @@ patleak timer period, retention and supply current
 op
 let retention_estimate = 20e-15 * 0.2 / abs(i(vmon))
 let tstop = 0.5m + 8 * retention_estimate
-* The decay's step is bounded at about a hundred a period. A tenth of that step moved the
-* tt period by 0.001%; the precharge events, not the decay, set the run's length.
+* The decay's step is bounded at about a hundred a period; a tenth of that step moved the
+* tt period by 0.001%. At the cold corners that step (0.2 to 1.1 ms) took the comparator's
+* whole trip in one Newton solve, FIRE's iterate pulled the one-shot's latch to -17 V and
+* the run ended on a NaN of the kit's PSP model, so there it is a tenth, 0.1 mV of SN.
 let tmax = retention_estimate / 200
+if tmax gt 50u
+  let tmax = retention_estimate / 2000
+end
 if tmax lt 0.5u
   let tmax = 0.5u
 end
 let tstep = tmax / 10
 let mid = vsupply / 2
+* the period extractor takes edges at half of PRE's own swing, which can sit above
+* half of the supply, so a run stops once PRE is nearly up
+let high = 0.9 * vsupply
 let lost = vprecharge - 0.2
 let last = 0.9999 * tstop
 set run_mid = $&mid
+set run_high = $&high
 set run_lost = $&lost
 set run_last = $&last
 save xdut.pre xdut.sn xdut.xcore.plate cell wl bl miss vidd#branch vipre#branch
@@ -31,7 +40,7 @@ save xdut.pre xdut.sn xdut.xcore.plate cell wl bl miss vidd#branch vipre#branch
 * PRE rises with the supply and falls after the first pulse. The run stops at the fourth
 * rising PRE after that (three whole periods), and not before the target cell has lost
 * 200 mV. tstop only bounds a run whose period is far too long.
-stop when v(xdut.pre) > $run_mid
+stop when v(xdut.pre) > $run_high
 tran $&tstep $&tstop 0 $&tmax
 set rises = 0
 while $rises lt 4
@@ -45,7 +54,7 @@ while $rises lt 4
     break
   end
   delete all
-  stop when v(xdut.pre) > $run_mid
+  stop when v(xdut.pre) > $run_high
   resume
   let next = $rises + 1
   set rises = $&next

@@ -51,29 +51,36 @@ XPU UNIT PB VDD VDD sg13_lv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 XNU UNIT UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * SUPPLY REPLICA
-* The comparator's first stage at its trip, with both gates on VTH. XNREF's drain is on VDD,
-* so it keeps TAIL where it is while XNREP leaves saturation, and XNREP's share of the tail
-* then falls. The pair runs at a lower current density than the comparator's and the load at
-* a higher one (narrow and long), which sets the replica's edge above the comparator's own
-* need by a margin of a few n*Vt, so it grows with temperature.
-XNTAIL TAIL UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNREF VDD VTH TAIL VSS sg13_lv_nmos w=3.3u l=10u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
-XNREP LOAD VTH TAIL VSS sg13_lv_nmos w=3.3u l=10u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u
-XPLOAD LOAD LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* XNREP leaves saturation once DROP, one body-biased nfet VGS below VDD, comes within a few
+* Vt of TAIL, one nfet VGS below VTH. The two VGS track over process and temperature, so the
+* rise sits at VTH + 0.18 to 0.21 V at every corner. A pfet diode in place of XNLOAD would
+* add its VSG to the threshold and swing it by 150 mV with the pfet against nfet skew.
+* The gate stays on VTH: at 0.85 V the rise is still under 1.06 V, and the comparator
+* fails safe for any VTH above SN.
+XNTAIL TAIL UNIT VSS VSS sg13_lv_nmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNREF VDD VTH TAIL VSS sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XNREP DROP VTH TAIL VSS sg13_lv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XNLOAD LOAD VDD DROP VSS sg13_lv_nmos w=0.15u l=150u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; sets the offset above VTH
+* W/L 1 keeps XNLOAD saturated at fs_hot and the diode's VSD above 2 Vt at ff_hot
+XPLOAD LOAD LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Holds LOAD when VDD drops fast, so the copies turn off within microseconds of a brown-out
+* instead of waiting for the diode's nanoamps to discharge their gates. Its lag on a 1 ms
+* ramp is about 40 pA, a tenth of one copy's current at the trip.
+XCLOAD LOAD VSS cap_cmim w=4.5u l=4.5u ; about 30 fF
 
 * LEVEL COMPARISON
-* Six copies of the load's current against one unit, or two while FAULT is high. SENSE rises
-* once the replica carries two thirds of its saturated current and falls below one third,
-* which gives the hysteresis.
-XPCOPY_1 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPCOPY_2 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPCOPY_3 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPCOPY_4 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPCOPY_5 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPCOPY_6 SENSE LOAD VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNSINK SENSE UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNHYSTSW SENSE FAULT HYST VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNHYST HYST UNIT VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Four copies of XNREP's current against a sink of the tail's own size, six copies while
+* FAULT is low. SENSE rises once XNREP carries half of its share of the tail and falls below
+* a third of it. Sink and tail are the same device, so a saturated replica still wins by a
+* factor of two under mismatch.
+XPCOPY_1 SENSE LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPCOPY_2 SENSE LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPCOPY_3 SENSE LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPCOPY_4 SENSE LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPEXTRA_1 EXTRA LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPEXTRA_2 EXTRA LOAD VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPEXTRASW SENSE FAULT EXTRA VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; long, as at minimum length it leaks 0.17 nA at ff_hot
+XNSINK SENSE UNIT VSS VSS sg13_lv_nmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * FAULT
 * One-sided stages: an unstarved switch against a unit sink. The steady ready state draws
@@ -111,7 +118,9 @@ CW_NB NB VSS 5f ; estimated wire load
 CW_KICK KICK VSS 2f ; estimated wire load
 CW_UNIT UNIT VSS 2f ; estimated wire load
 CW_TAIL TAIL VSS 2f ; estimated wire load
+CW_DROP DROP VSS 2f ; estimated wire load
 CW_LOAD LOAD VSS 2f ; estimated wire load
+CW_EXTRA EXTRA VSS 2f ; estimated wire load
 CW_SENSE SENSE VSS 2f ; estimated wire load
 CW_FAULT FAULT VSS 2f ; estimated wire load
 CW_TIMER TIMER VSS 2f ; estimated wire load

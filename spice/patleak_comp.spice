@@ -4,7 +4,6 @@
 XM0 IB IB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
 * narrower than XM0 because long-channel DIBL adds about 20% at the tail's VDS
 XM3 TAIL IB VSS VSS sg13_lv_nmos w=0.42u l=10u ng=1 ad=0.1428p pd=1.52u as=0.1428p ps=1.52u
-CW_TAIL TAIL VSS 1f $ estimated wire load
 
 * INPUT PAIR
 * 20 um2 each for offset, at W/L 0.2 so VGS stays near 0.2 V. The gate current grows with the
@@ -18,7 +17,6 @@ XM2 MIRROR INM TAIL VSS sg13_lv_nmos w=2u l=10u ng=2 ad=0.38p pd=2.76u as=0.68p 
 * supply at fs_hot. W/L 0.1 at the same area gave the same offset and needed 0.9 V.
 XM4 MIRROR MIRROR VDD VDD sg13_lv_pmos w=1.8u l=4.5u ng=2 ad=0.342p pd=2.56u as=0.612p ps=4.96u
 XM5 FIRST MIRROR VDD VDD sg13_lv_pmos w=1.8u l=4.5u ng=2 ad=0.342p pd=2.56u as=0.612p ps=4.96u
-CW_MIRROR MIRROR VSS 1f $ estimated wire load
 
 * CLAMP
 * Eight diode-connected units in series hold FIRST just below the second stage's trip while
@@ -33,7 +31,6 @@ XM6E CLAMP5 FIRST CLAMP4 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u 
 XM6F CLAMP6 FIRST CLAMP5 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 XM6G CLAMP7 FIRST CLAMP6 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 XM6H FIRST FIRST CLAMP7 VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
-CW_FIRST FIRST VSS 1f $ estimated wire load
 
 * TRIP ADVANCE
 * The comparator trips late by an amount that grows with the decay slope, and the slope is set
@@ -51,7 +48,6 @@ XM15 FIRST LEAK VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p pd=1.28u as=0.10
 XM7 SECOND FIRST VDD VDD sg13_lv_pmos w=0.9u l=0.3u ng=3 ad=0.216p pd=2.64u as=0.216p ps=2.64u
 * about 0.75 IB at a VDS near VDD
 XM8 SECOND IB VSS VSS sg13_lv_nmos w=0.5u l=24u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
-CW_SECOND SECOND VSS 1f $ estimated wire load
 
 * OUTPUT
 * Starved at the foot, so SECOND's slow fall draws at most IB. The strong pull-up answers
@@ -59,5 +55,4 @@ CW_SECOND SECOND VSS 1f $ estimated wire load
 XM9 FIRE SECOND VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 XM10 FIRE SECOND FOOT VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p pd=0.98u as=0.051p ps=0.98u
 XM11 FOOT IB VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
-CW_FIRE FIRE VSS 1f $ estimated wire load
 .ends patleak_comp

@@ -8,10 +8,4 @@ XCOMP SN VTH FIRE IB VDD VSS patleak_comp
 * PRECHARGE SWITCH
 * nwell on VPRE, so no junction on SN is forward biased while VDD is still ramping
 XSW SN PRE_B VPRE VPRE sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p pd=1.68u as=0.17p ps=1.68u
-
-* WIRE LOADS
-* estimated until the core is drawn: SN is the Metal5 plane under the MIMs
-CW_SN SN VSS 50f
-CW_PLATE PLATE VSS 10f
-CW_FIRE FIRE VSS 2f
 .ends patleak_core
