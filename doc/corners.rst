@@ -52,10 +52,11 @@ Block benches
 -------------
 
 Every figure below is from the schematic, printed by ``signoff sim
-sweeps/crossed.toml comp bias_op oneshot`` at the eight crossings. The comparator
-bench picks its stand-in bias current and decay slope from the temperature and the
-supply, so at ff_hot_low it applies fs_hot's slope and current to the fast
-transistors.
+sweeps/crossed.toml comp bias_op oneshot oneshot_slow bias_level --samples 0`` at the
+eight crossings, with the blocks of this state (the bias with its level shift, the
+comparator without wire loads, since it is drawn). The comparator bench picks its
+stand-in bias current and decay slope from the temperature and the supply, so at
+ff_hot_low it applies fs_hot's slope and current to the fast transistors.
 
 .. list-table::
    :header-rows: 1
@@ -69,18 +70,18 @@ transistors.
      - fs_hot_rc_best / worst
    * - trip error, mV (comp)
      - 2.2
-     - 9.3
+     - 9.7
      - 2.2
-     - 0.5
+     - 1.4
      - 1.7 / 1.7
-     - 0.4 / 0.4
+     - 1.0 / 1.0
    * - recovery, us (comp)
-     - 2.19
-     - 1.05
-     - 3.27
-     - 0.83
-     - 1.93 / 1.93
-     - 1.12 / 1.12
+     - 1.94
+     - 0.93
+     - 2.87
+     - 0.74
+     - 1.71 / 1.71
+     - 0.99 / 0.99
    * - supply current without bias, nA (comp)
      - 8.2
      - 19.5
@@ -95,11 +96,25 @@ transistors.
      - 0.63
      - 0.51 / 0.44
      - 0.44 / 0.40
-   * - pulses for each FIRE (oneshot)
-     - 1
-     - 1
-     - 1
-     - 1
+   * - RDY rises / falls at VDD, V (bias_level)
+     - 0.901 / 0.866
+     - 0.877 / 0.838
+     - 0.909 / 0.874
+     - 0.867 / 0.828
+     - 0.885 / 0.850, 0.878 / 0.843
+     - 0.915 / 0.874, 0.906 / 0.866
+   * - RDY rises at VDD with VTH at 0.85 V, V (bias_level)
+     - 1.050
+     - 1.030
+     - 1.058
+     - 1.019
+     - 1.037 / 1.030
+     - 1.062 / 1.053
+   * - pulses for each FIRE, fast / 70 us FIRE edge (oneshot, oneshot_slow)
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
      - 1 / 1
      - 1 / 1
    * - pulse, us (oneshot)
@@ -107,7 +122,7 @@ transistors.
      - 1.15
      - 4.37
      - 0.97
-     - 2.31 / 2.57
+     - 2.30 / 2.57
      - 1.72 / 1.90
    * - hold-off, us (oneshot)
      - 16.8
@@ -121,7 +136,7 @@ transistors.
      - -0.03
      - -0.05
      - 0.02
-     - -0.03 / -0.06
+     - -0.02 / -0.05
      - -0.05 / -0.06
    * - charge a pulse, pC (oneshot)
      - 0.20
@@ -138,18 +153,15 @@ transistors.
      - 0.55 / 0.38
      - 1.01 / 0.52
 
-Every block works at every crossing. One figure leaves a project row's limit: the
-pulse lasts 1.15 us at ff_hot_low, beyond the 1 us that row ``pulse_width`` holds at
-ff_hot. At 1.08 V the fast corner's period is longer than at 1.32 V, so the pulse's
-share of it stays about the same. It is recorded here only: the crossings are not
-part of CI's configurations, so no check fails under it there. The slowest recovery, 3.27 us at ss_cold_rc_best, equals the locked
-ss_cold corner's and sits inside the 3.5 us of row ``comp_recovery`` and far inside
-that crossing's 18.9 us hold-off.
+Every block works at every crossing, and every row that holds at a locked corner
+holds at the crossings that share its transistors, with one exception: the pulse lasts
+1.15 us at ff_hot_low, beyond the 1 us that row ``pulse_width`` holds at ff_hot. At
+1.08 V the fast corner's period is longer than at 1.32 V, so the pulse's share of it
+stays about the same, but the dead time is a figure of its own. The case is kept as
+row ``pulse_width_low_supply`` (ff_hot transistors at 1.08 V) and stands in
+``signoff/pending``, not mended. The crossings are not part of CI's configurations
+otherwise. The closest margins are RDY's fall at ff_hot_rc_worst (0.828 V against
+0.82 V) and its rise with VTH at 0.85 V at fs_hot_rc_best (1.062 V against 1.08 V).
 
-The whole timer was not run at the crossings in this round; ``make crossed`` runs it
-beside the block benches.
-
-The bias's RDY thresholds were also taken at ss_cold with 1.32 V and ff_hot with
-1.08 V during its design (RDY 0.12 and -0.03 ms after a 1 ms ramp's end, mirror
-error 0.36 and 0.58%); ``bias_level`` sweeps the supply itself, so the crossings
-only change its transistors and temperature.
+The whole timer was not run at the crossings; ``make crossed`` runs it beside the
+block benches.

@@ -194,7 +194,10 @@ plan by a reviewer with no part in it (R1 to R4).
        step control, and aid capacitors only moved the stops.
      - high
      - abstol 1e-15, chgtol 1e-17, the sparse solver, every aid capacitor removed,
-       rshunt returned on SN, PLATE and the cells' nodes.
+       rshunt returned on SN, PLATE and the cells' nodes. Later, from a build of the
+       PSP source that prints runaway iterates: the testbench's ACK and RST_N buffers
+       fed through 10 kOhm and 0.5 pF, breakpoints every 2 us through start-up, and a
+       decay step of R/2000 at the cold corners (``doc/failures.rst``).
      - Every row's runs. Runs that still stop stand in ``signoff/pending``: as
        regressions where the same deck ran through in an earlier state, with
        'tool:' only where it never did.
@@ -210,11 +213,16 @@ plan by a reviewer with no part in it (R1 to R4).
      - RDY rose near 0.3 V on slow ramps and never fell in a brown-out.
      - medium
      - A level detector with hysteresis, a replica of the comparator's first
-       stage with its gates on VTH, and a timer that needs the bias's current.
-     - Rows ``rdy_rise``, ``rdy_fall``, ``rdy_hysteresis``, ``rdy_after_ramp``
-       (10 us, 1 ms and 10 ms ramps), ``rdy_after_settle``, ``brownout_fall``,
-       ``brownout_low``, ``brownout_return``, ``startup_slow``. The brown-out
-       and low-supply decks of the whole timer are not built yet.
+       stage with its gates on VTH and an nfet level shift as its load, so its
+       threshold sits 0.18 to 0.21 V above VTH at every corner, and a timer that
+       needs the bias's current.
+     - Rows ``rdy_rise``, ``rdy_fall``, ``rdy_hysteresis``, ``rdy_rise_vth_high``,
+       ``rdy_rise_mismatch``, ``rdy_fall_mismatch`` (and their 70 C rows),
+       ``rdy_after_ramp`` (10 us, 1 ms and 10 ms ramps), ``rdy_after_settle``,
+       ``brownout_fall``, ``brownout_low``, ``brownout_return``, ``startup_slow``;
+       the whole timer's brown-out (``dip_rdy``, ``dip_miss_clear``,
+       ``dip_miss``, ``dip_pulse``, bench ``brownout``) and supply held inside
+       RDY's hysteresis (``hold_tt``, ``hold_fs_hot``, bench ``hold``).
    * - 16
      - The mismatch mean is 1.36 times a nominal unit's leakage at 25 C, so a
        nominal 0.52 becomes a mean of 0.386; the review table stated a ballast
@@ -226,10 +234,9 @@ plan by a reviewer with no part in it (R1 to R4).
      - rshunt on the unit MIMs' inner nodes put about 3.9e11 Ohm from PLATE to
        ground, 13 to 46% of the replica's current at ss_cold.
      - medium
-     - The unit capacitor is the kit's bare element, so PLATE has no inner nodes,
-       and the decks return rshunt's current on PLATE.
-     - Rows ``plate_drift`` and ``plate_path``. On the extracted core the inner
-       nodes come back (``core`` in ``signoff/pending``).
+     - The decks return rshunt's current on PLATE and on the 256 inner nodes of
+       the extracted core's unit capacitors, which sit at PLATE's voltage.
+     - Rows ``plate_drift`` (extracted core) and ``plate_path``.
    * - 18
      - The comparator's first-stage gain of about 4 left the trip waiting for the
        starved second stage (-11.3 mV at ff_hot).
@@ -248,18 +255,18 @@ plan by a reviewer with no part in it (R1 to R4).
      - 256 cap_cmim on the floating PLATE drifted numerically and stopped the
        ss_cold timer.
      - high
-     - The schematic's unit capacitor is the kit's bare cmim_core element, and
-       every timer run prints the drift of PLATE against SN.
-     - Row ``plate_drift`` on the schematic. The extracted core still drifts
-       (``core`` and ``core:lvs`` in ``signoff/pending``).
+     - The timer decks raise each unit capacitor's 55 mOhm series resistor to
+       1 kOhm (2 ps), and every timer run prints the drift of PLATE against SN.
+     - Row ``plate_drift`` on the extracted core; ``doc/failures.rst``
+       (Layout).
    * - R1
      - After a brown-out the pulse that RDY starts can set MISS falsely, or a long
        outage can pass unflagged.
      - medium
      - RDY goes to the logic, and its fall sets MISS through a flop of its own.
        The pulse that RDY starts is an ordinary one.
-     - ``rtl/patleak_ctrl.sv``; the logic bench and the brown-out deck of the
-       whole timer are not built yet (``logic``).
+     - ``rtl/patleak_ctrl.sv``; rows ``dip_miss`` and ``dip_pulse`` (bench
+       ``brownout``). The logic bench is not built yet (``logic``).
    * - R2
      - A falling threshold of 0.85 V leaves RDY high where the comparator no
        longer works.

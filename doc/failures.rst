@@ -56,6 +56,24 @@ Start-up and RDY
 - **Slow detector from a big gate node.** A load and its copies at 0.3/40 um (84 um2)
   took about 200 us to settle at ss_cold. They are 0.15/20 um.
 
+- **Refresh storm blocked at the lowest supply.** The level detector's pfet diode load
+  set its threshold at VTH plus the load's VSG less the pair's VGS, 0.18 to 0.33 V
+  above VTH over the corners. With VTH at 0.85 V (above VPRE) the rise passed 1.08 V at
+  fs_hot and ss_cold, RDY never rose and no refresh was asked for where the timer
+  should storm. An nfet level shift (XNLOAD, gate on VDD) now sets the offset from two
+  nfet VGS that track, 0.18 to 0.21 V at every corner.
+- **Too little margin under mismatch.** Six 0.15/20 um copies beat two unit sinks by
+  only 1.5 times, and one mismatch sample of the timer at 25 C never raised RDY. The
+  comparison now has a margin of two at saturation, tail and sink are one device
+  size, and the hysteresis comes from switching two of six copies.
+- **Short wide copies leak.** 8/0.5 um copies still out-pulled two sinks at VSG near 0
+  at ff_hot, so SENSE stayed high at 0.6 V of supply. Copies are at least 1 um long.
+- **Slow fall in a brown-out.** LOAD followed VDD through the copies' gates, and RDY
+  took 35 us to fall at ss_cold. 30 fF on LOAD holds it. 0.2 pF, tried first, made the
+  lag current on 1 and 10 ms ramps read as a ready replica, and RDY rose at 0.43 V.
+- **Minimum-length switch on the hysteresis copies.** It leaked 0.17 nA at ff_hot and
+  cut the hysteresis to 31.6 mV. It is 2 um long.
+
 One-shot and comparator
 -----------------------
 
@@ -134,8 +152,11 @@ Simulation
   about 0.1 pF, after which 180 runs at maximum steps from 10 to 200 us all
   converged.
 - **Power-up of the kit latches.** Crossing VDD near 0.2 V in one step left the
-  kit flip-flops' latches undecided and stopped the run. Every deck now puts
-  breakpoints every tramp/200 through the supply ramp.
+  kit flip-flops' latches undecided and stopped the run. The decks were given
+  breakpoint sources through the supply ramp, but those pulses had a width of zero,
+  for which ngspice sets no breakpoints, so they never acted; the ramps run through
+  with the present tolerances, and the sources are gone. The timer decks' start-up
+  source has a width now (see the RDY snap below).
 - **Slow edges into kit cells.** A 1 MOhm and 1 pF delay in front of a kit buffer,
   used for the testbench's PMIC answer, stopped the run at the buffer's slow
   crossing. The PMIC's delay is now a logic delay, so the buffer sees a sharp edge.
@@ -144,8 +165,11 @@ Simulation
   PLATE and the 256 inner nodes then form a floating cluster of 18 S links against
   femtofarads, which drifted numerically: at ss_cold PLATE ran away from SN at about
   25 V/s and dragged SN from 0.80 V to 2.12 V, and at tt the period was skewed by
-  about 4%. KLU only slowed it. The unit MIM is now the kit's bare core capacitor
-  element (``cmim_core``, w and l in plain micrometres), which does not drift.
+  about 4%. KLU only slowed it. The schematic's unit MIM was first written as the
+  kit's bare core capacitor element (``cmim_core``, w and l in plain micrometres),
+  which does not drift. Since the timer decks simulate the extracted core, which
+  brings cap_cmim back, they raise each series resistor to 1 kOhm instead (see
+  Layout).
 - **Floating stack nodes.** Middle nodes of stacked off devices, in the kit cells
   too, drifted outside the rails (seen from -0.68 to 1.86 V), because the PSP
   model ignores gmin. rshunt of 1e14 Ohm gives every node a DC path, and the
@@ -175,7 +199,28 @@ Simulation
   on the path: a 1 ns in place of a 0.1 ns edge, ACK answered 2 us late, 20 fF on
   ACK, or rshunt at 1e12 Ohm each carried a failing sample through, and the two of
   them taken into every run (the 1 ns edge, the 20 fF) moved the stop to other runs.
-  Not fixed yet; the rows affected stand in ``signoff/pending``.
+  A build of the kit's PSP103 source that prints every Newton iterate beyond 4 V
+  (a diagnostic, never used in sign-off) found the cause in the testbench: its kit
+  buffer on ACK was driven rail to rail inside one step by the ideal bridge, its
+  first node iterated to -5 V and the ACK flop's nodes followed to a NaN. The bridge
+  now reaches the buffer through 10 kOhm and 0.5 pF (5 ns), ACK keeps the buffer's
+  own 0.3 ns edge, and the four stopped mismatch samples ran through with no iterate
+  beyond 4 V.
+- **Comparator trip inside one step.** At the cold corners the decay's step of R/200
+  (0.2 to 1.1 ms) took the comparator's whole trip in one Newton solve: FIRE's
+  iterate reached 1.7 V while the comparator's foot sat at -2.8 V, the one-shot's
+  latch followed to -17 V and VDD to 43 V, then NaN. Hysteresis on FIRE did not
+  help, since it acts only once FIRE moves. The timer and PLATE-path decks bound the
+  step at R/2000, about 0.1 mV of SN, as the comparator's bench does.
+- **RDY's snap inside one step.** At ss_cold the step had grown to 32 us when RDY
+  snapped high after start-up, and RDY's iterate ran to 994 V. The timer decks put
+  breakpoints every 2 us through the first 0.5 ms after the ramp.
+- **Reset edge.** The testbench's kit buffer on RST_N, fed straight from its source,
+  crossed in one step at ss_cold, and the reset flops' iterates ran to -5 V. It is
+  fed through 10 kOhm and 0.5 pF like ACK's.
+- **The PLATE aid's own relaxation.** PLATE starts some 13 mV below SN, and the
+  1e12 Ohm aid relaxed that offset by 5 mV over the three ss_cold periods, which
+  read as drift. The aid is 1e13 Ohm.
 - **Run-length monitor loaded by rshunt.** The timer decks size their run from the
   current that a second cell draws at VPRE. rshunt's 80 fA on that node is four
   times the cell's leakage at ss_cold, so the run ended after one period. Its
@@ -220,3 +265,12 @@ Layout
   than 20 um from the substrate tie under the row (LU.b). Ties run up both ends.
 - **Narrow switch tap.** The 0.5 um switch left its nwell tap without a contact (LU.a).
   The tap is at least 1 um tall.
+- **PLATE drift on the extracted core.** The extraction writes each unit capacitor as
+  the kit's cap_cmim, 55 mOhm in series with its core capacitor on PLATE's side, and
+  round-off in that floating cluster moved PLATE against SN by -14.4 mV at tt over the
+  timer run and by -93 mV in 20 ms at ss_cold. The timer decks raise each of the 256
+  series resistors to 1 kOhm (a time constant of 2 ps), which left the tt period of
+  the schematic unchanged (996.32 against 996.34 us) and held the drift to 0.03 mV on
+  the extracted core. A capacitor from PLATE to SN (100 pF to 10 nF) held PLATE but
+  moved the error into SN, and a deck's own ``cap_cmim`` subcircuit is ignored, since
+  ngspice keeps the kit's first definition.

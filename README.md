@@ -21,7 +21,7 @@ temperature.
                       patleak_core                    | IB_COMP       IB_OS| RDY
                                                  +----+--------------------+--+----+
                                                  | beta multiplier on rhigh,       |
-                                                 | start-up, ramp-end RDY          |
+                                                 | start-up, supply-level RDY      |
                                                  +---------------------------------+
 ```
 
@@ -62,90 +62,98 @@ Interface rules:
 
 ## Results
 
-Every figure below comes from a whole `signoff run signoff/patleak.toml` of this
-design made before it landed, except the start-up figures, which come from
-`signoff sim signoff/patleak.toml startup` after that deck's edges were mended; the
-CI run of the same files prints the same figures. All are from the schematic:
-transistor-level blocks, estimated wire loads and the logic mapped to kit cells. The core is drawn (`layout/patleak_core.py`, see below), but the
-timer decks do not load its extracted netlist yet, so there is no extracted column
-for the timer. The real-number model is not built, so there is no model column.
-"stops" means that ngspice ended the run with "timestep too small" (a NaN of the
-kit's PSP model), so the run gave no figure; `signoff/pending` holds every such
-row with its reason.
+Every figure below comes from one whole `signoff run signoff/patleak.toml` of this
+design made before it landed (`make test` on a copy of the tree); the CI run of the
+same files prints the same figures. The timer-type decks (timer, tempco, supply,
+startup, storm, brown-out, hold) simulate the drawn core's extracted netlist
+(capacitance extraction of `layout/patleak_core.py`: array, comparator and switch),
+with the bias, the one-shot and the logic (mapped to kit cells) as schematics with
+estimated wire loads. The block benches (comp, oneshot, bias) are schematic. signoff
+labels every figure of this configuration "schematic", because it holds schematic
+blocks; the extracted core is what the timer decks load. The real-number model is not
+built, so there is no model column. "stops" means that ngspice ended the run with
+"timestep too small" (a NaN of the kit's PSP model), so the run gave no figure;
+`signoff/pending` holds every such row with its reason.
 
 | Row (bench) | Limit | tt | ff_hot | fs_hot | sf_cold | ss_cold | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
-| function (timer, cycles) | at least 3 | 3 | 3 | 3 | stops | stops | |
-| ratio (timer) | 0.25 to 0.8 | 0.581 | 0.624 | 0.614 | stops | stops | |
-| ratio_typ (timer) | 0.35 to 0.65 at tt | 0.581 | | | | | ratio_mismatch_typ, 25 C: 18 of 20 samples cycle, 0.380 to 0.472, mean 0.433; sample 5 never starts (RDY stays low), sample 17 stops |
-| mismatch (timer, sigma/mean) | at most 12% at 70 C | | | | | | 17 of 20 samples at 70 C ran, 0.413 to 0.508, mean 0.474, 5.5%; 3 stop |
-| tempco (tempco) | at least 8 | 9.95 | | | | | |
-| supply (supply) | at most 15% | 0.14% | | | | | |
-| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.25 / 0.72 ms | 0.15 / 0.49 ms | 0.18 / 1.04 ms | 0.31 / 0.49 ms | 0.35 / 1.07 ms | |
-| current (timer) | at most 80 nA at tt | 30.6 nA | | | | | |
-| current_hot (timer, stretch) | at most 150 nA | | 185 nA | | | | |
-| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.581 | 0.624 | 0.614 | stops | stops | |
+| function (timer, cycles, extracted core) | at least 3 | 3 | 3 | 3 | 3 | stops | |
+| ratio (timer, extracted core) | 0.25 to 0.8 | 0.595 | 0.697 | 0.662 | 0.593 | stops | |
+| ratio_typ (timer, extracted core) | 0.35 to 0.65 at tt | 0.595 | | | | | ratio_mismatch_typ, 25 C: 19 of 20 samples, 0.376 to 0.467, mean 0.429; sample 3 stops |
+| mismatch (timer, sigma/mean, extracted core) | at most 12% at 70 C | | | | | | all 20 samples, 0.436 to 0.516, mean 0.482, 5.2% |
+| tempco (tempco) | at least 8 | 9.77 | | | | | |
+| supply (supply) | at most 15% | 0.15% | | | | | |
+| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.22 / 0.49 ms | 0.14 / 0.35 ms | 0.15 / 0.69 ms | 0.28 / 0.42 ms | 0.30 ms / stops | |
+| current (timer) | at most 80 nA at tt | 31.5 nA | | | | | |
+| current_hot (timer, stretch) | at most 150 nA | | 183 nA | | | | |
+| ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.595 | 0.697 | 0.662 | 0.593 | stops | |
 
 The timer decks stop at the fourth rising PRE after the power-up pulse, so "cycles"
 is at most 3. Other figures, from the same run:
 
 | Figure (bench) | tt | ff_hot | fs_hot | sf_cold | ss_cold |
 |---|---|---|---|---|---|
-| period (timer) | 996 us | 10.27 us | 33.8 us | stops | stops |
-| target-cell retention R (timer) | 1714 us | 16.45 us | 55.0 us | stops | stops |
-| VPRE current, the replica's leakage (timer) | 0.61 nA | 57 nA | 19 nA | stops | stops |
-| PLATE minus SN, change over the periods (timer) | 0.07 mV | 0.001 mV | 0.002 mV | stops | stops |
-| repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | none / 4 | 4 / 4 | none / stops |
-| trip error at the corner's slope (comp) | +1.0 mV | +0.5 mV | +0.4 mV | +1.7 mV | +2.2 mV |
-| FIRE after INP crosses INM (comp) | -10 us | -0.05 us | -0.13 us | -494 us | -3185 us |
+| period (timer, extracted core) | 1020 us | 11.46 us | 36.4 us | 28.02 ms | stops |
+| target-cell retention R (timer) | 1714 us | 16.44 us | 55.0 us | 47.28 ms | stops |
+| VPRE current, the replica's leakage (timer) | 0.60 nA | 57 nA | 19 nA | 0.022 nA | stops |
+| PLATE minus SN, change over the periods (timer) | 0.005 mV | under 0.001 mV | under 0.001 mV | 0.045 mV | stops |
+| repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | 4 / 4 | stops / 4 | 4 / 4 |
+| brown-out: RDY at the dip's end, MISS set, pulse after the return (brownout) | 0.0 mV, yes, 0.23 ms | | | | 0.0 mV, yes, 0.30 ms |
+| period change with VDD held 20 mV above RDY's fall (hold) | +1.3% at 0.87 V | | +2.1% at 0.89 V | | |
+| trip error at the corner's slope (comp) | +1.0 mV | +1.4 mV | +1.0 mV | +1.7 mV | +2.2 mV |
+| FIRE after INP crosses INM (comp) | | -0.14 us | -0.32 us | | |
 | first-stage gain at the trip (comp_gain) | 13.6 | 11.6 | 13.5 | 12.6 | 10.7 |
-| trip error at VDD 0.82 V (comp_vmin) | -3.6 mV | -2.8 mV | -17.3 mV | +0.8 mV | +1.4 mV |
+| trip error at VDD 0.82 V (comp_vmin) | -3.6 mV | -1.8 mV | -16.7 mV | +0.8 mV | +1.4 mV |
 | precharge pulse (oneshot) | 2.37 us | 0.88 us | 1.81 us | 2.44 us | 4.85 us |
 | SN against VPRE at the pulse's end (oneshot) | -0.06 mV | +0.10 mV | -0.02 mV | -0.07 mV | -0.06 mV |
-| charge a pulse, with PRE_B, the switch and the logic (oneshot) | 0.18 pC | 0.19 pC | 0.16 pC | 0.20 pC | 0.16 pC |
-| hold-off (oneshot) | 12.3 us | 5.0 us | 9.1 us | 13.1 us | 21.0 us |
+| charge a pulse, with PRE_B, the switch and the logic (oneshot) | | 0.19 pC | | | |
+| hold-off (oneshot) | 12.3 us | 5.0 us | 9.1 us | 13.1 us | 20.9 us |
 | PRE rise / fall at the logic's clock pins (oneshot) | 0.73 / 0.43 ns | 0.53 / 0.35 ns | 1.01 / 0.52 ns | 0.55 / 0.38 ns | 1.12 / 0.65 ns |
-| RDY rises / falls at VDD (bias_level) | 0.95 / 0.89 V | 0.92 / 0.87 V | 1.02 / 0.96 V | 0.88 / 0.83 V | 0.98 / 0.92 V |
-| bias supply current with RDY (bias) | 18.6 nA | 37.1 nA | 24.9 nA | 16.3 nA | 12.2 nA |
+| pulses for a FIRE that rises over 70 us (oneshot_slow) | | | | 1 | 1 |
+| RDY rises / falls at VDD (bias_level) | 0.885 / 0.849 V | 0.877 / 0.838 V | 0.909 / 0.869 V | 0.880 / 0.846 V | 0.901 / 0.866 V |
+| RDY rises at VDD with VTH at 0.85 V (bias_level) | 1.035 V | 1.030 V | 1.057 V | 1.032 V | 1.050 V |
+| bias supply current with RDY (bias) | 19.4 nA | 36.5 nA | 25.1 nA | 17.7 nA | 13.9 nA |
 | IB_COMP mirror error (bias_op) | 0.43% | 0.65% | 0.41% | 0.47% | 0.30% |
 
+Under mismatch (20 samples at tt, bias_level) RDY rises at 0.875 to 0.896 V and falls at
+0.842 to 0.855 V at 25 C, and at 0.900 to 0.922 V and 0.863 to 0.878 V at 70 C.
+
 A negative comparator delay is an early trip: the trip advance leads the decay by a
-little at the fast corners, and at the cold corners a sub-millivolt offset over a
-slope of under a microvolt a microsecond reads as milliseconds.
+little at the fast corners.
 
 The drawn core (`signoff run signoff/core.toml`, extracted layout): 132.5 by 95.4 um
-(12,643 um2), DRC clean in the kit's deck, trip error +0.2 mV at tt, -14.6 mV at
-ff_hot, -8.1 mV at fs_hot, +1.6 mV at sf_cold and +2.1 mV at ss_cold (limit 20 mV).
-LVS stays open (see below). The plot is `doc/patleak_core.png`.
+(12,643 um2), DRC clean in the kit's deck, LVS matched (netgen: circuits match uniquely), trip error on the
+extracted core +0.3 mV at tt, -11.9 mV at ff_hot, -6.6 mV at fs_hot, +1.6 mV at sf_cold
+and +2.1 mV at ss_cold (limit 20 mV). A planted layout fault (the dummy units drawn
+with the replica unit's drain stack) is caught by LVS. The plot is
+`doc/patleak_core.png`. On the extracted core the tt period is 2.4% longer than on the
+schematic (1020 against 996 us): the extracted wiring on SN is 165 fF against the 50 fF
+that the schematic estimated, and at ff_hot the ratio rises from 0.624 to 0.697, since
+the extracted comparator nodes (7 to 19 fF against 1 fF estimates) delay the trip.
 
 Known limits of this state:
 
 - Runs still stop with "timestep too small", a NaN of the kit's PSP model (it has
-  no Newton limiting); which run stops depends on the path. Two places recur: 1 us
-  after a falling PRE, where the testbench's answer on ACK reaches the logic's ACK
-  flop (3 of the 20 samples at 70 C, sample 17 at 25 C, the ss_cold storm deck),
-  and the comparator's trip at the cold corners, where SN is 2 to 3 mV above VTH
-  (the sf_cold and ss_cold timers and the PLATE-path deck). Every one of these runs
-  except the PLATE-path deck ran through in an earlier state (the sf_cold timer with
-  a hold-off three times longer, which set the period at ff_hot; the 70 C samples,
-  sample 17 and the ss_cold storm deck at the last landing), so they stand as
-  regressions of this state's blocks, not yet mended.
-- RDY's thresholds follow VTH, since its detector is a replica of the comparator's
-  first stage. With VTH at 0.85 V (above VPRE, a fault) and VDD at 1.08 V RDY never
-  rises, so PRE stays high and no refresh is asked for, where the one-shot should
-  storm (storm_vth at fs_hot and ss_cold). Under mismatch one sample of 20 at tt
-  never raises RDY at 1.2 V. Both are failures of the new detector, not yet mended.
-- At ff_hot the current is 185 nA, above the 150 nA stretch row.
-- The core's LVS refuses the schematic's bare unit capacitors and estimated wire
-  loads as ideal elements; the extracted netlist brings back the kit's cap_cmim, on
-  which PLATE drifts (`doc/failures.rst`).
-- The array written with m=256 (a planted fault) is not caught, and the drawn core's
-  LVS would not catch it either, since the kit's netgen set-up merges parallel
-  devices.
-- The testbenches add three simulation aids, each stated in its deck: 1e12 Ohm from
-  PLATE to SN, rshunt of 1e13 Ohm on every node with its current returned to SN,
-  PLATE, the target cell and the run-length monitor, and breakpoints through the
-  supply ramp and start-up.
+  no Newton limiting); which run stops depends on the path. A build of the PSP
+  source that prints every runaway iterate (a diagnostic outside sign-off) traced the
+  stops to steps that cross a fast edge whole: the testbench's kit buffers on ACK and
+  RST_N, RDY's snap after start-up, and the comparator's trip at the cold corners. The
+  buffers are now fed through 10 kOhm and 0.5 pF, the start-up has breakpoints every
+  2 us, and the cold corners' decay step is R/2000. The ACK edge still stops four runs
+  (the ss_cold timer and PLATE-path deck, one 25 C mismatch sample, the sf_cold storm
+  deck), and the ss_cold start-up with a 1 ms ramp stops in the one-shot's width timer.
+  Each of these ran through in an earlier state, so they stand as regressions, not yet
+  mended.
+- At ff_hot the current is 183 nA, above the 150 nA stretch row.
+- The pulse lasts 1.15 us at ff_hot with 1.08 V (a crossed corner), beyond the 1 us
+  that the dead-time row holds at ff_hot.
+- The array written with m=256 (a planted fault) is not caught: the timer decks load
+  the extracted core, and the kit's netgen set-up merges parallel devices in LVS.
+- The testbenches add simulation aids, each stated in its deck: 1e13 Ohm from PLATE
+  to SN, rshunt of 1e13 Ohm on every node with its current returned to SN, PLATE (and
+  the 256 unit capacitors' inner nodes), the target cell and the run-length monitor,
+  the unit capacitors' 55 mOhm series resistors raised to 1 kOhm, the RCs in front of
+  the testbench's ACK and RST_N buffers, and breakpoints through start-up.
 
 Crossed corners (slow transistors at 1.32 V, fast ones at 1.08 V, passives at the
 opposite extreme) are in `doc/corners.rst`.
@@ -172,15 +180,19 @@ The project needs, on PATH or in the environment:
 
 Both install the Python packages and build the logic netlist and the core's layout
 first. `make crossed` runs the crossed corners of `doc/corners.rst` (outside CI),
-and `make doc/patleak_core.png` redraws the layout plot. `.ci/run`
+and `make doc/patleak_core.png` redraws the layout plot. The timer decks address
+the 256 unit capacitors of the extracted core by name (`bench/plate_units.spice`), so
+after any change of the layout run `signoff run signoff/core.toml` and then
+`python3 scripts/plate_units.py build/signoff/core/netlists/patleak_core.spice >
+bench/plate_units.spice`; a stale list ends every timer run at once. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
-The last whole run of `.ci/run` on a clean clone took 2122 s on 8 cores (core
-configuration about 7 minutes, spec of the timer 1328 s, faults 407 s) and 208
-minutes of CPU (the user time of `time bash .ci/run`), over the 200 minutes aimed
-at; the run before it, of the same netlists, took 2001 s and 198 minutes. Both ended
-in `SIGNOFF OPEN` for both configurations: everything that fails stands in
-`signoff/pending`. The 40 mismatch samples take most of it, at about 2.5 minutes a
-run; on a machine with 2 cores the same run would take about 105 minutes.
+The whole `make test` of this state, run on a copy of the tree before it landed, took
+2492 s on 8 cores (core configuration 8 minutes, of which the extracted core's trip
+deck at ss_cold takes most) and 245 minutes of CPU (user time), over the 200 minutes
+aimed at. The timer's 40 mismatch samples take about 120 of them, the start-up deck
+21 and the two storm decks 25; on a machine with 2 cores the same run would take about
+two hours. The copy ran with an older `signoff/pending`; with the one committed both
+configurations end in `SIGNOFF OPEN`, since everything that fails stands in it.
 
 ## Layout of the repository
 
@@ -188,7 +200,7 @@ run; on a machine with 2 cores the same run would take about 105 minutes.
 |---|---|
 | `spice/` | one subcircuit a file: unit, array (generated by `scripts/make_array.py`), comparator, core, one-shot, bias, top level |
 | `rtl/` | `patleak_ctrl.sv`, mapped by Yosys to kit cells and written for ngspice by `scripts/gate_netlist.py` |
-| `bench/` | ngspice testbenches, one measurement a deck; `timer_fixture.spice` holds what the timer decks share |
+| `bench/` | ngspice testbenches, one measurement a deck; `timer_fixture.spice` holds what the timer decks share, and `plate_units.spice` (generated by `scripts/plate_units.py`) the names of the extracted core's unit capacitors |
 | `patleak/` | the period extractor, product code read by the timer benches' post step |
 | `layout/` | `patleak_core.py`, the klayout.db script that draws the core with the kit's PCells, reading its sizes from the netlists |
 | `signoff/` | the sign-off configurations (`patleak.toml` for the whole timer, `core.toml` for the drawn core), the locked limits and corners, and `pending` |
