@@ -186,13 +186,15 @@ after any change of the layout run `signoff run signoff/core.toml` and then
 `python3 scripts/plate_units.py build/signoff/core/netlists/patleak_core.spice >
 bench/plate_units.spice`; a stale list ends every timer run at once. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
-The whole `make test` of this state, run on a copy of the tree before it landed, took
-2492 s on 8 cores (core configuration 8 minutes, of which the extracted core's trip
-deck at ss_cold takes most) and 245 minutes of CPU (user time), over the 200 minutes
-aimed at. The timer's 40 mismatch samples take about 120 of them, the start-up deck
-21 and the two storm decks 25; on a machine with 2 cores the same run would take about
-two hours. The copy ran with an older `signoff/pending`; with the one committed both
-configurations end in `SIGNOFF OPEN`, since everything that fails stands in it.
+The last whole run of `.ci/run` on a clean clone (nothing beside it, empty HOME) took
+2248 s on 8 cores (core configuration about 6 minutes, of which the extracted core's
+trip deck at ss_cold takes most; spec of the timer 1798 s, faults 90 s) and 226 minutes
+of CPU (the user time of `time bash .ci/run`), over the 200 minutes aimed at. The
+timer's 40 mismatch samples take about half of it, the start-up deck and the two storm
+decks most of the rest; on a machine with 2 cores the same run would take about two
+hours. Both configurations ended in `SIGNOFF OPEN`: everything that fails stands in
+`signoff/pending`. It printed the same figures as the run on a copy that README's
+results come from.
 
 ## Layout of the repository
 
