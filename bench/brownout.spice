@@ -4,7 +4,7 @@ patleak brown-out in the middle of a decay
 
 * FORCE
 * VDD falls to 0.6 V for 50 us with 1 us edges, about a quarter of a retention time after
-* the power-up pulse, so the dip lands in the first decay at every corner
+* the power-up pulse, which is inside the first decay at tt and ss_cold
 
 * MEASURE
 * RDY at the end of the dip, MISS before the dip and at the run's end, and the end of the

@@ -13,7 +13,6 @@ patleak timer period with VDD held just above RDY's falling threshold
 .csparam tramp={tramp}
 .csparam vholdlevel={vhold}
 .control
-set names = ( nominal hold )
 let settle = tramp + 20u
 let low_end = tramp + 80u
 set run_settle = $&settle

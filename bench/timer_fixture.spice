@@ -51,8 +51,11 @@ CRST rst_n 0 20f
 * 10 kOhm and 0.5 pF. ACK and RST_N carry the same 20 fF of wire as REQ and MISS.
 * The RC is there for the solver. Fed straight from the bridge, the buffer's input went
 * rail to rail inside one time step, its first inverter took a Newton iterate near -5 V
-* and the ACK flop's nodes followed to a NaN of the kit's PSP model. Through 5 ns the
-* step control follows the input, and ACK keeps the buffer's own 0.3 ns edge.
+* and the ACK flop's nodes followed to a NaN of the kit's PSP model. ACK keeps the
+* buffer's own 0.3 ns edge.
+* Warning: 5 ns is not enough. The step after the bridge's event still crosses it whole in
+* some runs, which stop here (signoff/pending); 50 ns carried two of them through in a
+* trial outside CI.
 XBREQ req_seen req pmic 0 sg13g2_buf_1
 AREQ [req_seen] [req_logic] pmic_in
 AACK req_logic ack_logic pmic_delay
@@ -107,7 +110,7 @@ XMONITOR 0 0 monitor 0 target_cell
 * deck sets each to 1 kOhm (2 ps with the unit's 2 fF), which keeps the matrix well
 * conditioned and moves no figure. The names are the extracted core's, written to
 * plate_units.spice by scripts/plate_units.py. A layout change renumbers them, and the
-* run then ends at the first missing name. Runs with
+* run then ends before its analysis. Runs with
 * signoff's --schematic take --at schematic_core=1 for the schematic's names. A reset
 * undoes alter but keeps plate_units, so a deck that resets repeats the foreach loop after
 * each reset.
