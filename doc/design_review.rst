@@ -285,3 +285,22 @@ plan by a reviewer with no part in it (R1 to R4).
      - low
      - 0.19 pC a pulse and 4.6 nA static in the one-shot at ff_hot.
      - ``current_hot`` (stretch).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - README omitted the target cell's bias, the start-up decks' reference ramp and
+       the reset that a loss of VDD needs.
+     - medium
+     - README states all three.
+     - Decks ``timer_fixture`` and ``startup``; no deck removes VDD.

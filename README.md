@@ -5,8 +5,9 @@ battery-backed PMIC, on IHP SG13G2 with sg13_lv devices, at 1.08 to 1.32 V and
 0 to 70 C. It sets the refresh interval of a 1T1C memory from the leakage of a
 replica of the memory's own storage nodes: 256 copies of the storage node, whose
 cap_cmim plates float, leak through the same junction, subthreshold and
-gate-overlap paths as the memory's cells. The refresh period therefore follows
-the cells' retention over process and temperature, where a fixed oscillator must
+gate-overlap paths as the memory's cells with their word line and bit line at VSS.
+The refresh period therefore follows the retention of cells held that way over
+process and temperature, where a fixed oscillator must
 be set for 70 C at the fast corner and refreshes far too often at room
 temperature.
 
@@ -54,6 +55,9 @@ Interface rules:
   withdrawn.
 - RST_N clears an open request together with MISS. The PMIC must therefore refresh
   the whole memory once, unasked, after every release of RST_N.
+- A dip of VDD that RDY sees sets MISS (brown-out row), but a loss of VDD loses REQ,
+  MISS and the ACK sample, so the PMIC must hold RST_N low until VDD is back, and then
+  refresh the whole memory once.
 - A lost VPRE, a VPRE dip during a pulse, or VTH above VPRE keeps FIRE high, and
   the one-shot then repeats its pulse after each hold-off. REQ and MISS show a
   refresh storm, which is safe. VTH far below VPRE stops the timer, and no refresh
@@ -73,7 +77,10 @@ labels every figure of this configuration "schematic", because it holds schemati
 blocks; the extracted core is what the timer decks load. The real-number model is not
 built, so there is no model column. "stops" means that ngspice ended the run with
 "timestep too small" (a NaN of the kit's PSP model), so the run gave no figure;
-`signoff/pending` holds every such row with its reason.
+`signoff/pending` holds every such row with its reason. The ratio rows use a target
+cell whose word line and bit line sit at VSS through retention, the worst case for a
+stored one. A memory that holds its bit lines above VSS or its word lines below VSS in
+standby leaks less and retains longer, so the timer refreshes it earlier than it needs.
 
 | Row (bench) | Limit | tt | ff_hot | fs_hot | sf_cold | ss_cold | Mismatch (tt) |
 |---|---|---|---|---|---|---|---|
@@ -83,10 +90,18 @@ built, so there is no model column. "stops" means that ngspice ended the run wit
 | mismatch (timer, sigma/mean, extracted core) | at most 12% at 70 C | | | | | | all 20 samples, 0.436 to 0.516, mean 0.482, 5.2% |
 | tempco (tempco) | at least 8 | 9.77 | | | | | |
 | supply (supply) | at most 15% | 0.15% | | | | | |
-| startup (startup, 10 us / 1 ms ramp) | at most 2 ms | 0.22 / 0.49 ms | 0.14 / 0.35 ms | 0.15 / 0.69 ms | 0.28 / 0.42 ms | 0.30 ms / stops | |
+| startup (startup, 10 us / 1 ms ramp of VDD and VTH together, VPRE with them or up first) | at most 2 ms | 0.22 / 0.49 ms | 0.14 / 0.35 ms | 0.15 / 0.69 ms | 0.28 / 0.42 ms | 0.30 ms / stops | |
 | current (timer) | at most 80 nA at tt | 31.5 nA | | | | | |
 | current_hot (timer, stretch) | at most 150 nA | | 183 nA | | | | |
 | ratio_stretch (timer, stretch) | 0.3 to 0.7 | 0.595 | 0.697 | 0.662 | 0.593 | stops | |
+
+The start-up deck ramps VTH together with VDD in both of its runs, and VPRE with them
+in one run and up before VDD in the other. RDY's rising threshold follows VTH, so on the
+1 ms ramp RDY and the first pulse come while VDD is still rising. A PMIC that brings VTH
+up before VDD holds RDY until VDD has passed its rising threshold (0.877 to 0.909 V over
+the corners with VTH at 0.7 V, bias_level), so on the 1 ms ramp the first pulse comes
+later than the figures above show. No timer deck runs that order of power-up, so the
+startup row does not cover it.
 
 The timer decks stop at the fourth rising PRE after the power-up pulse, so "cycles"
 is at most 3. Other figures, from the same run:
@@ -98,7 +113,7 @@ is at most 3. Other figures, from the same run:
 | VPRE current, the replica's leakage (timer) | 0.60 nA | 57 nA | 19 nA | 0.022 nA | stops |
 | PLATE minus SN, change over the periods (timer) | 0.005 mV | under 0.001 mV | under 0.001 mV | 0.045 mV | stops |
 | repeated pulses, VTH at 0.85 V / VPRE lost (storm_vth / storm_vpre) | 4 / 4 | 4 / 4 | 4 / 4 | stops / 4 | 4 / 4 |
-| brown-out: RDY at the dip's end, MISS set, pulse after the return (brownout) | 0.0 mV, yes, 0.23 ms | | | | 0.0 mV, yes, 0.30 ms |
+| brown-out, VDD to 0.6 V for 50 us: RDY at the dip's end, MISS set, pulse after the return (brownout) | 0.0 mV, yes, 0.23 ms | | | | 0.0 mV, yes, 0.30 ms |
 | period change with VDD held 20 mV above RDY's fall (hold) | +1.3% at 0.87 V | | +2.1% at 0.89 V | | |
 | trip error at the corner's slope (comp) | +1.0 mV | +1.4 mV | +1.0 mV | +1.7 mV | +2.2 mV |
 | FIRE after INP crosses INM (comp) | | -0.14 us | -0.32 us | | |
