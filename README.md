@@ -202,14 +202,15 @@ after any change of the layout run `signoff run signoff/core.toml` and then
 bench/plate_units.spice`; a stale list ends every timer run at once. `.ci/run`
 installs the system packages, runs `make test` and prints `signoff/pending`.
 The last whole run of `.ci/run` on a clean clone (nothing beside it, empty HOME) took
-2248 s on 8 cores (core configuration about 6 minutes, of which the extracted core's
-trip deck at ss_cold takes most; spec of the timer 1798 s, faults 90 s) and 226 minutes
-of CPU (the user time of `time bash .ci/run`), over the 200 minutes aimed at. The
-timer's 40 mismatch samples take about half of it, the start-up deck and the two storm
-decks most of the rest; on a machine with 2 cores the same run would take about two
-hours. Both configurations ended in `SIGNOFF OPEN`: everything that fails stands in
-`signoff/pending`. It printed the same figures as the run on a copy that README's
-results come from.
+3763 s on 8 cores (core configuration about 13 minutes, of which its spec rows on the
+extracted core take 772 s; spec of the timer 2828 s, faults 148 s) and 360 minutes of
+CPU (the user time of `time bash .ci/run`), over the 200 minutes aimed at. An earlier
+run of the same netlists and decks took 2248 s and 226 minutes. In that run the timer's
+40 mismatch samples took about half of it, and the start-up deck and the two storm decks
+most of the rest. On a machine with 2 cores the last run would take about three hours.
+Both configurations ended in `SIGNOFF OPEN`, and everything that fails stands in
+`signoff/pending`. The figures of its rows ratio_typ, tempco, supply, mismatch, current
+and startup were compared with the results above and are equal.
 
 ## Layout of the repository
 
