@@ -299,7 +299,7 @@ Review of the documents
      - Fix
      - Covered by
    * - 21
-     - README omitted the target cell's bias, the start-up decks' reference ramp and
+     - README omitted the target cell's bias, the start-up deck's reference ramp and
        the reset that a loss of VDD needs.
      - medium
      - README states all three.

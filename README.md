@@ -55,9 +55,9 @@ Interface rules:
   withdrawn.
 - RST_N clears an open request together with MISS. The PMIC must therefore refresh
   the whole memory once, unasked, after every release of RST_N.
-- A dip of VDD that RDY sees sets MISS (brown-out row), but a loss of VDD loses REQ,
-  MISS and the ACK sample, so the PMIC must hold RST_N low until VDD is back, and then
-  refresh the whole memory once.
+- A dip of VDD below RDY's falling threshold sets MISS (brown-out row), but a loss of
+  VDD loses REQ, MISS and the ACK sample, so the PMIC must hold RST_N low until VDD is
+  back, and then refresh the whole memory once.
 - A lost VPRE, a VPRE dip during a pulse, or VTH above VPRE keeps FIRE high, and
   the one-shot then repeats its pulse after each hold-off. REQ and MISS show a
   refresh storm, which is safe. VTH far below VPRE stops the timer, and no refresh
@@ -97,10 +97,10 @@ standby leaks less and retains longer, so the timer refreshes it earlier than it
 
 The start-up deck ramps VTH together with VDD in both of its runs, and VPRE with them
 in one run and up before VDD in the other. RDY's rising threshold follows VTH, so on the
-1 ms ramp RDY and the first pulse come while VDD is still rising. A PMIC that brings VTH
-up before VDD holds RDY until VDD has passed its rising threshold (0.877 to 0.909 V over
-the corners with VTH at 0.7 V, bias_level), so on the 1 ms ramp the first pulse comes
-later than the figures above show. No timer deck runs that order of power-up, so the
+1 ms ramp RDY and the first pulse come while VDD is still rising. With VTH up before
+VDD, RDY waits until VDD has passed its rising threshold (0.877 to 0.909 V over the
+corners with VTH at 0.7 V, bias_level), so on the 1 ms ramp the first pulse comes later
+than the figures above show. No timer deck runs that order of power-up, so the
 startup row does not cover it.
 
 The timer decks stop at the fourth rising PRE after the power-up pulse, so "cycles"
